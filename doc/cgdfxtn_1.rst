@@ -1,0 +1,207 @@
+deflux_hd__cgdfxtn_1
+====================
+
+deflux_hd__cgdfxtn_1 is the clock-gated, negative-edge, pulse-triggered D flop of "Clock Gating Flip-Flop using Embedded XoR Circuitry" (section 2). The paper's figure is lost in our copy, so the netlist is our reading of its text, confirmed by simulation before layout. The schematic (cells/cgdfxtn/deflux_hd__cgdfxtn_1.sch) is the source of every netlist.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK_N
+     - input
+     - clock, D is captured on the falling edge
+   * - D
+     - input
+     - data
+   * - Q
+     - output
+     - stored value
+   * - VPWR, VGND
+     - supply
+     - 1.8 V and ground
+   * - VPB, VNB
+     - bulk
+     - nwell and pwell, tied to VPWR and VGND in the row
+
+Operation
+---------
+
+While CLK_N is low, the precharge pfet holds the compare node CMP high and the delay inverter holds Z low. When CLK_N rises, the evaluate nfet connects CMP to the compare network, which conducts only when D differs from Q (DI with QI, or DB with QIB, in series). CMP then falls and Z rises, which arms the pulse stack. On the falling CLK_N edge CMP is precharged again while Z is still high, so N3 (gate CMP) and N4 (gate Z) conduct together until the long nfet of the delay inverter pulls Z down. During this pulse the write pair pulls one side of the latch low: N1 (gate DI) pulls QI low to store a 1, and N2 (gate DB) pulls QIB low to store a 0. Q is driven from QI by the output inverter.
+
+When D equals Q the compare network is off, CMP stays high, and the clock toggles only the precharge pfet and the evaluate nfet. No other node in the cell moves.
+
+Devices
+-------
+
+The cell has exactly 24 transistors, as in the paper's Table 1. The structure of section 2 takes 20 of them. The other four are spent as follows:
+
+- A keeper pfet on CMP, gated by Z. Without it CMP floats high while CLK_N is high and D equals Q.
+- A second data inverter, so D drives one minimum inverter and the compare and write gates are driven from the cell's own DB and DI.
+- A second pfet in series in the pull-up of the delay inverter. It lowers the switching point of the inverter, so Z rises only once CMP is well below the threshold of N3. This keeps the overlap of CMP and Z short on the rising CLK_N edge (review case C2) and widens the falling-edge pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - W / L (um)
+   * - data inverters
+     - D to DB, DB to DI
+     - n 0.42 / 0.15, p 0.42 / 0.15
+   * - precharge and evaluate
+     - pfet on CLK_N, nfet on CLK_N
+     - p 0.64 / 0.15, n 0.65 / 0.15
+   * - CMP keeper
+     - pfet gated by Z
+     - p 0.42 / 1.0
+   * - compare network N5 to N8
+     - DI and QI, DB and QIB
+     - n 0.42 / 0.15
+   * - delay inverter I2
+     - two pfets in series, long nfet
+     - p 0.42 / 0.15, n 0.42 / 3.0
+   * - pulse stack N3, N4
+     - gates CMP and Z
+     - n 1.3 / 0.15, two fingers
+   * - write pair N1, N2
+     - gates DI and DB
+     - n 0.65 / 0.15
+   * - latch
+     - two cross-coupled inverters
+     - n 0.42 / 0.15, p 0.42 / 0.15
+   * - output inverter
+     - QI to Q
+     - n 0.65 / 0.15, p 1.0 / 0.15
+
+Every nfet is nfet_01v8 and every pfet is pfet_01v8_hvt.
+
+Sizing study
+------------
+
+The study runs on the schematic netlist with the fet models of the combined library at each process corner. It is run by ``make study`` (study/sizing/sizing.tcl and its four decks), which writes build/study/sizing.txt. The figures below are from one such run on the committed schematic, which took 53 s of wall time and 5.2 CPU-minutes on 8 cores (18 ngspice processes).
+
+The write is a ratioed fight between three series nfets and the latch pfet, and the compare path fights the CMP keeper. Both are hardest at fs, where the hvt pfets are fast and the nfets slow, so every corner of the study at 1.60 V includes fs at 100 C and -40 C.
+
+Capture and pulse margin
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run writes a 1 and then a 0 (both data edges) while the delay nfet's length is swept from 0.6 to 3.0 um. The narrowest capturing pulse is the width at the shortest length at which both edges are captured. The width is measured from CMP rising through VDD/2 to Z falling through VDD/2. The margin is the width at the design length over that narrowest width. The clock slew is the 20% to 80% time of a straight ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock slew (ns)
+     - Shortest capturing L (um)
+     - Narrowest width (ps)
+     - Width at L = 3.0 um (ps)
+     - Margin
+   * - tt_025C_1v80
+     - 0.01
+     - 1.1
+     - 121
+     - 384
+     - 3.16
+   * - tt_025C_1v80
+     - 1.5
+     - 1.3
+     - 187
+     - 434
+     - 2.32
+   * - ss_100C_1v60
+     - 0.01
+     - 1.3
+     - 242
+     - 639
+     - 2.65
+   * - ss_100C_1v60
+     - 1.5
+     - 1.4
+     - 320
+     - 677
+     - 2.11
+   * - ss_n40C_1v60
+     - 0.01
+     - 1.4
+     - 226
+     - 529
+     - 2.34
+   * - ss_n40C_1v60
+     - 1.5
+     - 1.5
+     - 285
+     - 548
+     - 1.92
+   * - fs_100C_1v60
+     - 0.01
+     - 1.3
+     - 217
+     - 560
+     - 2.58
+   * - fs_100C_1v60
+     - 1.5
+     - 1.6
+     - 354
+     - 634
+     - 1.79
+   * - fs_n40C_1v60
+     - 0.01
+     - 1.5
+     - 191
+     - 415
+     - 2.17
+   * - fs_n40C_1v60
+     - 1.5
+     - 1.8
+     - 315
+     - 495
+     - 1.57
+
+A slow clock edge raises CMP slowly, so N3 is only partly on while Z already falls, and the narrowest capturing pulse grows by up to 65%. With a 2.5 um delay nfet the margin at fs_n40C_1v60 and 1.5 ns was 1.31, below the specification's 1.5, so the length was set to 3.0 um. The worst case is now 1.57, at fs_n40C_1v60 with the slowest clock. These are nominal figures on the schematic. The pulse bench will judge the extracted layout under mismatch.
+
+The write stack was widened during the study. With N3 and N4 at 0.65 um the shortest capturing length at fs_n40C_1v60 was 2.2 um (a 265 ps pulse). At 1.3 um in two fingers it is 1.5 um (191 ps), which keeps the delay nfet short enough to fit the cell.
+
+Keeper
+~~~~~~
+
+The keeper was swept at fs, where it is strongest against the compare path, and at ss_100C_1v60. The arming time runs from CLK_N rising through VDD/2 to Z rising through VDD/2 with D different from Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Keeper L 0.75 um (ps)
+     - 1.0 um (ps)
+     - 2.0 um (ps)
+   * - fs_100C_1v60
+     - 936
+     - 890
+     - 932
+   * - fs_n40C_1v60
+     - 817
+     - 792
+     - 848
+   * - ss_100C_1v60
+     - 1350
+     - 1294
+     - 1418
+
+A shorter keeper fights the compare path harder and a longer one loads Z, so 1.0 um is the fastest of the three. In every case CMP reaches 0 V. A keeper of 0.5 um could not be simulated at ss, because the kit's hvt pfet model at W = 0.42 um and L = 0.5 um fails BSIM4's parameter check there.
+
+With the clock stopped high for 100 us and D equal to Q, the keeper holds CMP within 0.01 V of VDD at fs_100C_1v60, ss_100C_1v60 and tt_025C_1v80, and Q stays at 0.
+
+Rising clock edge
+~~~~~~~~~~~~~~~~~
+
+With D different from Q, CLK_N rises with slews of 0.01, 0.5 and 1.5 ns. QI must not move before the falling edge. It stays within 0.01 V of VDD at ff_n40C_1v95, sf_100C_1v60, sf_n40C_1v60, fs_100C_1v60 and tt_025C_1v80, and Q stays below 1 mV. This is a nominal result. The same case under mismatch is still open.
+
+Known costs
+-----------
+
+- Arming takes 0.8 ns at fs and 1.3 ns at ss_100C_1v60, because CMP discharges through three series nfets and Z rises through two series hvt pfets. D must differ from Q this long before the falling edge, so the setup time will be of that order, and the clock high phase must be at least as long.
+- The hold time of a pulse flop follows its pulse, which is 0.4 to 0.7 ns here. Blocks need hold buffers on short paths into these flops.

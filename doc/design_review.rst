@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan. Each case below is a failure that was shown on a concrete example. The table keeps the case, its severity, the fix and the test or run that covers it. Where that test does not exist yet, the column names the work that adds it, and the case is open in signoff/pending.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Loading the kit's combined model library costs 7.5 to 9 s for each ngspice process, so one process per deck would take about 11 CPU-hours for the first release.
+     - high
+     - One ngspice process for each table or search, with the loops in ``.control``. Decks include only the fet model files of the combined library. The sizing study already works this way (18 processes, each loading in under a second).
+     - the characteriser and its model-subset test (Liberty work); CI prints wall and CPU time
+   * - R2
+     - A hold stated as the worst of 30 mismatch samples covers only about 2 sigma, and signoff draws other samples, so each comparison passes with probability one half.
+     - high
+     - Hold is the nominal value at each table point plus a 4 sigma guard band. The bench prints a positive slack, and the mismatch row uses the 3 sigma statistic.
+     - rows cgdfxtn_1_hold_slack and cgdfxtn_1_hold_slack_mismatch (pending, bench work)
+   * - R3
+     - The kit's ss constraint grid runs to 5 ns of clock slew, where the pulse stretches to over 1 ns, so a flat hold is eight times the real one at fast slews and no arc check is disturbed 30% short of it.
+     - high
+     - Own 3 by 3 constraint grid (0.01, 0.5 and 1.5 ns) at every corner, a clock max_transition of 1.5 ns and hold stated per table point.
+     - signoff arcs at every corner (pending, Liberty work)
+   * - R4
+     - The ratioed fights were sized at ss, but at 1.60 V and 100 C the nfet to hvt pfet current ratio is 1.9 at fs against 3.3 at ss, so a write sized at ss fails at fs.
+     - high
+     - A fourth corner, fs_100C_1v60. The write stack, latch and CMP keeper are sized at fs at both temperatures (doc/cgdfxtn_1.rst).
+     - ``make study``; rows cgdfxtn_1_pulse_margin and cgdfxtn_1_capture at fs (pending, bench work)
+   * - R5
+     - With the delay nfet at minimum length nothing captures with the sink off, the measure fails and signoff voids the run, so the planted fault would count as a crash. A DC sink also loads Z while it should be high.
+     - high
+     - The sink switches on only after CMP crosses VDD/2. No capture at zero sink prints a margin of 0 with the failing measures in may_fail. Fault builds stop at extraction.
+     - the delay_nfet_min_l fault (pending, bench work)
+   * - R6
+     - The zero-activity clock power cross-check compared C V^2 f with the cell's own supply power or with the total with drivers, and neither can catch a factor of 2.
+     - medium
+     - Integrate the current through a 0 V source in series with the clock pin and compare Q V f with C V^2 f from the Liberty capacitance, within 30%.
+     - the power bench's cross-check test (pending, power study)
+   * - R7
+     - Yosys's dfflibmap picks the flop with fewest pins and least area, so inferred flops would map to spdfxtp_1 and the block would hold no dfxtp_1 while every check passed.
+     - medium
+     - Every flop is instantiated by name, deflux_hd__* is in DONT_USE_CELLS and the block bench counts each flop type.
+     - row block_flop_instances (pending, block work)
+   * - R8
+     - xschem with the kit's xschemrc writes the top-level ``.subckt`` as a comment unless lvs_netlist is set, so LVS and extraction find no subcircuit.
+     - medium
+     - scripts/netlist.tcl sets lvs_netlist and fails on a netlist without ``.subckt CELL``. Note that xschem keeps only the last ``--tcl`` option, so both settings are passed in one.
+     - tests/test_netlist.tcl (comment-only, garbled, swapped-port and symbol-less cases)
+   * - R9
+     - A pin rule that counted vertical met1 tracks over placement phases rejected the kit's own dfxtp_1, because OpenROAD takes li1 pin access on the li1 tracks.
+     - medium
+     - Count distinct horizontal met1 tracks (y = 0.51 to 2.21 um) with a legal access point on a li1 track. The rule must pass dfxtp_1 (CLK 2, D 3).
+     - row pin_tracks and its tests (pending, block work)
+
+Second review
+-------------
+
+A second reading of the plan raised three more cases. Each was run as the shortest simulation that could show it, on the schematic netlist of deflux_hd__cgdfxtn_1 (``make study``, doc/cgdfxtn_1.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The hold guard band is measured at tt at the largest table point and scaled elsewhere, so at fast slews a 150 ps hold gets only 15 ps, while a 10 ps pulse-width deviation needs 30 ps. The hold corner ff_n40C_1v95 gets no mismatch samples.
+     - high
+     - Not built yet. The rule for the characteriser: measure the deviation at the fastest and the slowest slew point, at tt_025C_1v80 and ff_n40C_1v95, set the band from the largest relative deviation, and run a mismatch hold row at those points with its own samples.
+     - open in signoff/pending until the characteriser and hold bench exist
+   * - C2
+     - On a slow rising CLK_N edge with D different from Q, CMP falls slowly while Z rises, so the pulse stack and the write device may all conduct and flip the latch half a cycle early. The worst case is fast nfets with slow pfets, a corner the plan does not run.
+     - high
+     - Z's pull-up is a stack of two pfets, which lowers the switching point of the delay inverter so Z rises only once CMP is low. At nominal the latch node stays within 0.01 V of VDD at ff_n40C_1v95, sf_100C_1v60, sf_n40C_1v60, fs_100C_1v60 and tt_025C_1v80 for clock slews of 0.01, 0.5 and 1.5 ns. The case is not yet run under mismatch.
+     - ``make study`` at nominal; a mismatch row at ff_n40C_1v95 and sf is open in signoff/pending
+   * - C3
+     - The two latch sides carry different loads and a slow clock edge makes CMP rise slowly, so a margin taken with one data edge and a fast clock can pass while the other case fails.
+     - high
+     - The case held. With a 2.5 um delay nfet the margin at fs_n40C_1v60 was 1.73 with a 0.01 ns clock slew and 1.31 with 1.5 ns. The delay nfet was lengthened to 3.0 um. The pulse bench must take the least margin over both data edges and over clock slews of 0.01 and 1.5 ns, in the nominal run and in each mismatch sample.
+     - ``make study`` (both data edges, both slews); rows cgdfxtn_1_pulse_margin and cgdfxtn_1_capture (pending, bench work)

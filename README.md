@@ -1,0 +1,48 @@
+# deflux_hd
+
+deflux_hd is a library of low-power flip-flops for the SkyWater SKY130 process that drop into sky130_fd_sc_hd rows. A block keeps its hd cells and swaps some of its registers for ours. Every cell follows the hd template: 2.72 um tall, a whole number of 0.46 um unithd sites wide, 0.48 um met1 rails, pins on li1, pfet_01v8_hvt pull-ups and no taps inside. Rows are tapped with the kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
+
+The cells save clock power in blocks whose registers mostly hold their value. The clock-gated pulse flops follow "Clock Gating Flip-Flop using Embedded XoR Circuitry" (section 2): an embedded D-xor-Q compare network lets the clock through only when D differs from Q. The single-phase flops follow "Design of Power Gated True Single-Phase-Clocked Flip-Flop".
+
+## Cells
+
+| Cell | Function | Clock | State |
+|---|---|---|---|
+| deflux_hd__cgdfxtn_1 | clock-gated pulse-triggered D flop | falling CLK_N | built, see signoff/pending |
+
+The other cells of the specification are listed in signoff/pending until they are built.
+
+## Using the library in a block
+
+Add the committed views to the flow beside the kit's own:
+
+| View | File |
+|---|---|
+| LEF | views/lef/CELL.lef |
+| Verilog | views/verilog/deflux_hd.v |
+| GDS | build/gds/CELL.gds, made by `make` |
+
+In OpenROAD-flow-scripts these go into ADDITIONAL_LEFS, ADDITIONAL_GDS and, once the Liberty files exist, ADDITIONAL_LIBS. Instantiate our flops by name and put deflux_hd__* into DONT_USE_CELLS, because Yosys would otherwise map inferred flops onto them.
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the xschem schematics, runs the Magic layout scripts (GDS and LEF) and extracts every cell with `signoff extract` |
+| `make test` | builds everything, runs the unit tests (`tests/run.tcl`) and then `signoff run signoff/deflux_hd.toml` |
+| `make study` | the sizing study of deflux_hd__cgdfxtn_1 (doc/cgdfxtn_1.rst) |
+| `make views` | copies the built LEF into views/lef after a layout change |
+
+The build needs xschem, Magic, Netgen, ngspice, KLayout and the sky130A PDK under PDK_ROOT (default /opt/pdk). It also needs `signoff`, the sign-off command installed on the project's machines. It judges DRC, abutment, LVS, extraction, LEF, originality, the logic and Liberty checks and the specification's rows, and the library is signed off only when the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run` installs the system packages, runs `make test` with an empty HOME and prints the open items and the run's time.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/FAMILY/ | xschem schematic and symbol, and the Magic Tcl layout script of each cell |
+| layout/ | shared Magic procedures for the hd template |
+| views/ | committed LEF and Verilog, equal to rebuilt ones |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| study/ | simulation studies that size the circuits |
+| doc/ | design notes and the design review |
+| tests/ | unit tests of our scripts, with their inputs in tests/cases/ |
