@@ -83,7 +83,7 @@ Every nfet is nfet_01v8 and every pfet is pfet_01v8_hvt.
 Sizing study
 ------------
 
-The study runs on the schematic netlist with the fet models of the combined library at each process corner. It is run by ``make study`` (study/sizing/sizing.tcl and its four decks), which writes build/study/sizing.txt. The figures below are from one such run on the committed schematic, which took 53 s of wall time and 5.2 CPU-minutes on 8 cores (18 ngspice processes).
+The study runs on the schematic netlist with the fet models of the combined library at each process corner. It is run by ``make study`` (study/sizing/sizing.tcl and its four decks), which writes build/study/sizing.txt. The figures below are from one such run on the committed schematic, which took 81 s of wall time and 8.1 CPU-minutes on 8 cores (109 ngspice processes, 90 of them mismatch samples).
 
 The write is a ratioed fight between three series nfets and the latch pfet, and the compare path fights the CMP keeper. Both are hardest at fs, where the hvt pfets are fast and the nfets slow, so every corner of the study at 1.60 V includes fs at 100 C and -40 C.
 
@@ -164,6 +164,8 @@ Each run writes a 1 and then a 0 (both data edges) while the delay nfet's length
 
 A slow clock edge raises CMP slowly, so N3 is only partly on while Z already falls, and the narrowest capturing pulse grows by up to 65%. With a 2.5 um delay nfet the margin at fs_n40C_1v60 and 1.5 ns was 1.31, below the specification's 1.5, so the length was set to 3.0 um. The worst case is now 1.57, at fs_n40C_1v60 with the slowest clock. These are nominal figures on the schematic. The pulse bench will judge the extracted layout under mismatch.
 
+A closed-form estimate checks the width at tt_025C_1v80 with the fast clock. Z is discharged from VDD to VDD/2 by the delay nfet alone, whose mean current over that swing is 18.3 uA (the last table of ``make study``, a DC sweep of the single device). Z carries the gates of N4 (1.3 by 0.15 um) and of the keeper (0.42 by 1.0 um), 5.1 fF at the 8.3 fF/um2 of the 4.15 nm gate oxide, plus about 1 fF of gate overlap (taken as 0.3 fF per um of width on each side) and 0.3 fF of drain junction, 6.4 fF in all. The estimate 6.4 fF times 0.9 V over 18.3 uA gives 315 ps against 384 ps simulated. The estimate leaves out the time CMP takes from VDD/2 to full swing, during which the stacked pfets still fight the nfet, so it is expected to fall short, and the two agree well enough to rule out a factor of 2 or an edge taken from the wrong crossing.
+
 The write stack was widened during the study. With N3 and N4 at 0.65 um the shortest capturing length at fs_n40C_1v60 was 2.2 um (a 265 ps pulse). At 1.3 um in two fingers it is 1.5 um (191 ps), which keeps the delay nfet short enough to fit the cell.
 
 Keeper
@@ -198,7 +200,7 @@ With the clock stopped high for 100 us and D equal to Q, the keeper holds CMP wi
 Rising clock edge
 ~~~~~~~~~~~~~~~~~
 
-With D different from Q, CLK_N rises with slews of 0.01, 0.5 and 1.5 ns. QI must not move before the falling edge. It stays within 0.01 V of VDD at ff_n40C_1v95, sf_100C_1v60, sf_n40C_1v60, fs_100C_1v60 and tt_025C_1v80, and Q stays below 1 mV. This is a nominal result. The same case under mismatch is still open.
+With D different from Q, CLK_N rises with slews of 0.01, 0.5 and 1.5 ns. QI must not move before the falling edge. At nominal it stays within 0.01 V of VDD at ff_n40C_1v95, sf_100C_1v60, sf_n40C_1v60, fs_100C_1v60 and tt_025C_1v80, and Q stays below 1 mV. The same runs with device mismatch, 30 samples at each of ff_n40C_1v95, sf_100C_1v60 and sf_n40C_1v60 (seeds 1 to 30, one ngspice process each), give a lowest QI of 1.942 V, 1.592 V and 1.591 V and a highest Q of 1 mV. These runs use the schematic netlist. The same check on the extracted layout is still open.
 
 Known costs
 -----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan. Each case below is a failure that was shown on a concrete example. The table keeps the case, its severity, the fix and the test or run that covers it. Where that test does not exist yet, the column names the work that adds it, and the case is open in signoff/pending.
+The cases below were found against the plan before any design work, each shown on a concrete example from the specification and the plan alone. The table keeps the case, its severity, the fix and the test or run that covers it. Where that test does not exist yet, the column names the work that adds it, and the case is open in signoff/pending.
 
 Review of the plan
 ------------------
@@ -83,8 +83,8 @@ A second reading of the plan raised three more cases. Each was run as the shorte
    * - C2
      - On a slow rising CLK_N edge with D different from Q, CMP falls slowly while Z rises, so the pulse stack and the write device may all conduct and flip the latch half a cycle early. The worst case is fast nfets with slow pfets, a corner the plan does not run.
      - high
-     - Z's pull-up is a stack of two pfets, which lowers the switching point of the delay inverter so Z rises only once CMP is low. At nominal the latch node stays within 0.01 V of VDD at ff_n40C_1v95, sf_100C_1v60, sf_n40C_1v60, fs_100C_1v60 and tt_025C_1v80 for clock slews of 0.01, 0.5 and 1.5 ns. The case is not yet run under mismatch.
-     - ``make study`` at nominal; a mismatch row at ff_n40C_1v95 and sf is open in signoff/pending
+     - Z's pull-up is a stack of two pfets, which lowers the switching point of the delay inverter so Z rises only once CMP is low. At nominal the latch node stays within 0.01 V of VDD at ff_n40C_1v95, sf_100C_1v60, sf_n40C_1v60, fs_100C_1v60 and tt_025C_1v80 for clock slews of 0.01, 0.5 and 1.5 ns. With 30 mismatch samples at ff_n40C_1v95, sf_100C_1v60 and sf_n40C_1v60 QI stays within 10 mV of VDD.
+     - ``make study`` at nominal and under mismatch, on the schematic; a row on the extracted layout is open in signoff/pending
    * - C3
      - The two latch sides carry different loads and a slow clock edge makes CMP rise slowly, so a margin taken with one data edge and a fast clock can pass while the other case fails.
      - high

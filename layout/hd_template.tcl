@@ -1,64 +1,42 @@
-# hd_template.tcl -- shared Magic Tcl procedures for deflux_hd row cells.
-#
-# Cells of deflux_hd abut sky130_fd_sc_hd rows: height 2.72 um, width a whole
-# number of unithd sites (0.46 um), met1 and li1 rails on y = 0 (VGND) and
-# y = 2.72 (VPWR), nwell from y = 1.305 to 0.19 um above the top, n devices in
-# pwell below, no taps inside.  The numbers here are the kit's hd rules and
-# dimensions; no shapes are copied from kit cells.
-#
-# All coordinates given to these procedures are in microns.  Magic's internal
-# unit with the sky130A magicrc is 0.005 um.
-#
-# Usage from a cell script (run from the repository root):
-#   source layout/hd_template.tcl
-#   hd::begin deflux_hd__cell_1
-#   set x [hd::chain n X0 {{c A a0} {g M1 0.42 0.15} {c VGND g0} ...}]
-#   hd::frame [hd::sites_for $x]        ;# boundary, rails, wells, implants
-#   hd::chain p X0 {...}
-#   ... wiring by coordinates: hd::li, hd::poly, hd::m1 (rectangles),
-#       hd::lipath / hd::polypath / hd::m1path (centre lines), hd::pc (gate
-#       contact), hd::dc (diffusion contacts), hd::mcon (li1-met1), hd::pin
-#       (li1 port), hd::tag (plain label), hd::hint (mask-hint rectangles)
-#   hd::finish build {PORT ...}         ;# writes views, checks DRC, quits
-# Positions of gates and contacts that hd::chain drew are in hd::pos, so the
-# wiring follows when a device size changes.
-# Environment: HD_OUTDIR overrides the output folder, HD_DRCSHOW the number
-# of DRC boxes printed per rule.
-
 namespace eval hd {
     variable H      2.72     ;# cell height
     variable SITE   0.46     ;# unithd width
     variable W      0.0      ;# cell width, set by hd::frame
     variable cell   ""
     variable nports 0
-    # Device rows (as the kit's hd cells)
+
+    # Device rows
     variable NBOT   0.235    ;# bottom of n diffusion
     variable PTOP   2.485    ;# top of p diffusion
-    # Rules used to place things (sky130, standard-cell devices)
-    variable ENDCAP 0.13     ;# poly.8: poly past diffusion
-    variable CG     0.05     ;# licon.11 (standard-cell gate) contact to gate
-    variable CT     0.17     ;# licon / mcon size
-    variable CE     0.04     ;# licon.5a diffusion around contact
-    variable CEND   0.06     ;# licon.5c contact to the free end of a diffusion
-    variable CSP    0.17     ;# licon.2 contact spacing
+
+    # Placement rules
+    variable ENDCAP 0.13     ;# poly.8
+    variable CG     0.05     ;# licon.11, contact to gate
+    variable CT     0.17     ;# licon and mcon size
+    variable CE     0.04     ;# licon.5a
+    variable CEND   0.06     ;# licon.5c, contact to diffusion end
+    variable CSP    0.17     ;# licon.2
     variable POLYSP 0.21     ;# poly.2
-    variable SDEXT  0.25     ;# poly.7 diffusion past gate
-    variable PDSP   0.075    ;# poly.4 poly to diffusion
-    variable DSP    0.27     ;# diff/tap.3 diffusion spacing
-    # li1 of device contacts stays below MIDLO (n) and above MIDHI (p), so
-    # that li1 tracks at y = 0.85, 1.19, 1.53 and 1.87 stay free
+    variable SDEXT  0.25     ;# poly.7
+    variable PDSP   0.075    ;# poly.4
+    variable DSP    0.27     ;# diff/tap.3
+
+    # Device contacts keep their li1 below MIDLO (n) and above MIDHI (p), so
+    # the li1 tracks at y = 0.85, 1.19, 1.53 and 1.87 stay free for wiring.
     variable MIDLO  0.595
     variable MIDHI  2.125
-    # named positions filled by hd::chain: pos(NAME,x1) pos(NAME,x2) pos(NAME,xc)
-    # for gates; pos(TAG,x) pos(TAG,y1) pos(TAG,y2) for contacted nodes
+
+    # Positions recorded by hd::chain
     variable pos
     array set pos {}
-    # mask hint rectangles by layer (internal units), see hd::hint
+
+    # Mask hints by layer, in internal units
     variable hints
     array set hints {}
 }
 
-# microns -> Magic internal units (0.005 um)
+# PRIMITIVES
+# Magic's internal unit with the sky130A magicrc is 0.005 um
 proc hd::u {v} {
     return [expr {int(round($v * 200.0))}]
 }
@@ -69,7 +47,6 @@ proc hd::setbox {x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
 }
 
-# paint one rectangle of a Magic layer
 proc hd::rect {layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     paint $layer
@@ -79,8 +56,7 @@ proc hd::li   {x1 y1 x2 y2} { rect locali $x1 $y1 $x2 $y2 }
 proc hd::m1   {x1 y1 x2 y2} { rect metal1 $x1 $y1 $x2 $y2 }
 proc hd::poly {x1 y1 x2 y2} { rect poly $x1 $y1 $x2 $y2 }
 
-# li1 wire of minimum width (0.17) along a path of points {x y x y ...}.
-# Segments must be horizontal or vertical; the points are wire centres.
+# Wires along centre points {x y x y ...}, horizontal or vertical segments
 proc hd::lipath {pts {w 0.17}} {
     set h [expr {$w / 2.0}]
     set n [expr {[llength $pts] / 2}]
@@ -94,7 +70,6 @@ proc hd::lipath {pts {w 0.17}} {
     }
 }
 
-# poly wire of width w (default 0.15) along a path of centre points
 proc hd::polypath {pts {w 0.15}} {
     set h [expr {$w / 2.0}]
     set n [expr {[llength $pts] / 2}]
@@ -108,7 +83,6 @@ proc hd::polypath {pts {w 0.15}} {
     }
 }
 
-# met1 wire (default width 0.14) along a path of centre points
 proc hd::m1path {pts {w 0.14}} {
     set h [expr {$w / 2.0}]
     set n [expr {[llength $pts] / 2}]
@@ -122,14 +96,7 @@ proc hd::m1path {pts {w 0.14}} {
     }
 }
 
-# ---------------------------------------------------------------------------
-# The hd template.
-#   hd::begin NAME      start an empty cell NAME (devices and wiring follow)
-#   hd::frame SITES     cell boundary, li1/met1 rails with mcons, nwell,
-#                       pwell, implants and hvtp (full width, as the kit's
-#                       cells), VPWR/VGND ports, VPB/VNB body labels
-#   hd::sites_for XEND  sites needed when the diffusion ends at XEND
-# ---------------------------------------------------------------------------
+# CELL FRAME
 proc hd::begin {name} {
     variable cell; variable nports; variable pos; variable hints
     variable W
@@ -142,13 +109,13 @@ proc hd::begin {name} {
     set W 0.0
     snap internal
     load $name
-    # the standard-cell device types are locked in the tech file
+    # The standard-cell device types are locked in the tech file
     tech unlock *
 }
 
+# Sites for a row whose diffusion ends at xend, half of diff/tap.3 from the edge
 proc hd::sites_for {xend} {
     variable SITE
-    # diffusion keeps half of diff/tap.3 (0.135) from the cell edge
     return [expr {int(ceil(($xend + 0.135) / $SITE - 1e-6))}]
 }
 
@@ -160,15 +127,18 @@ proc hd::frame {sites} {
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y R90"
-    # implants and hvtp as the kit's hd cells have them (full width), so that
-    # any neighbour abuts cleanly; Magic adds its own around devices as well
+
+    # Implants and hvtp run the full width, as in the kit's hd cells, so any
+    # neighbour abuts cleanly. Magic still adds its own around the devices.
     hint NSDM 0.0 -0.19 $W 1.015
     hint PSDM 0.0 1.355 $W 2.91
     hint HVTP 0.0 1.25 $W $H
-    # wells
+
+    # Wells
     rect nwell -0.19 1.305 [expr {$W + 0.19}] 2.91
     rect pwell 0.0 -0.085 $W 1.0
-    # li1 and met1 rails with one mcon per site
+
+    # Rails, one mcon per site
     li 0.0 -0.085 $W 0.085
     li 0.0 [expr {$H - 0.085}] $W [expr {$H + 0.085}]
     m1 0.0 -0.24 $W 0.24
@@ -178,25 +148,24 @@ proc hd::frame {sites} {
         rect mcon $x -0.085 [expr {$x + 0.17}] 0.085
         rect mcon $x [expr {$H - 0.085}] [expr {$x + 0.17}] [expr {$H + 0.085}]
     }
-    # supply ports (met1 rails) and body labels as the kit cells do
+
+    # Supply ports and body labels
     label_port VGND metal1 0.0 -0.24 $W 0.24 inout ground abutment
     label_port VPWR metal1 0.0 [expr {$H - 0.24}] $W [expr {$H + 0.24}] inout power abutment
     label_port VPB nwell 0.145 [expr {$H - 0.085}] 0.315 [expr {$H + 0.085}] inout power
     label_port VNB pwell 0.145 -0.085 0.315 0.085 inout ground
 }
 
-# add a rectangle to a mask layer that Magic writes to GDS (MASKHINTS_<layer>
-# property: NSDM, PSDM, HVTP, NPC, ...), e.g. to carry NPC to the cell edge
-# as the kit cells do, so that neighbours' NPC merges instead of spacing
-# (Magic 8.3.629 keeps such a property for GDS output but saves it empty in
-# the .mag, so hd::finish writes the values into the saved .mag itself.)
+# MASK HINTS
+# A rectangle on a mask layer that only Magic's GDS output carries (NSDM,
+# PSDM, HVTP, NPC). Magic 8.3.629 keeps the MASKHINTS_ property for GDS but
+# saves it empty in the .mag, so hd::finish writes the values back itself.
 proc hd::hint {layer x1 y1 x2 y2} {
     variable hints
     lappend hints($layer) [u $x1] [u $y1] [u $x2] [u $y2]
     property MASKHINTS_$layer [join $hints($layer) " "]
 }
 
-# put the mask hint values into a saved .mag (see hd::hint)
 proc hd::fix_mag_hints {file} {
     variable hints
     set f [open $file r]
@@ -215,12 +184,12 @@ proc hd::fix_mag_hints {file} {
     close $f
 }
 
-# a port label on layer over the given rectangle
+# LABELS AND PINS
+# Ports are numbered in the order they are made, until hd::finish renumbers
 proc hd::label_port {name layer x1 y1 x2 y2 class use {shape ""}} {
     variable nports
     setbox $x1 $y1 $x2 $y2
     label $name c $layer
-    # number ports in the order they are made
     if {[catch {port $name index} idx] || $idx eq "" || $idx < 0} {
         incr nports
         port make $nports
@@ -230,42 +199,35 @@ proc hd::label_port {name layer x1 y1 x2 y2 class use {shape ""}} {
     if {$shape ne ""} { port $name shape $shape }
 }
 
-# a plain (non-port) label on layer, at a point or over a rectangle
+# Plain label at a point or over a rectangle
 proc hd::tag {name layer x1 y1 {x2 ""} {y2 ""}} {
     if {$x2 eq ""} { set x2 $x1; set y2 $y1 }
     setbox $x1 $y1 $x2 $y2
     label $name c $layer
 }
 
-# a signal pin: li1 rectangle, labelled as a port
 proc hd::pin {name x1 y1 x2 y2 class {use signal}} {
     li $x1 $y1 $x2 $y2
     label_port $name locali $x1 $y1 $x2 $y2 $class $use
 }
 
-# ---------------------------------------------------------------------------
-# A row of devices sharing diffusion (a stick-diagram "chain").
-#   type  n (diffusion grows up from NBOT) or p (grows down from PTOP)
-#   x0    left edge of the diffusion
-#   elems list of nodes and gates, alternating, starting and ending with a
-#         contacted node:
-#           {c NET TAG ?OPTS?} contacted node: contacts and an li1 strip;
-#                         TAG names it in hd::pos.  OPTS is a key/value list:
-#                           n   N   at most N contacts
-#                           len L   node at least L long (room for wiring)
-#                           at  l|r where the contact sits in a long node
-#                           v   lo|hi|mid  contacts low, high or centred
-#                         (default: n low, p high, leaving the middle free)
-#                           full 1  contacts may fill the whole diffusion
-#                         A VGND node of n devices or a VPWR node of p
-#                         devices gets its strip joined to the li1 rail.
-#           {s ?L?}       shared node without contact (at least L long)
-#           {g NAME W L}  a gate: device NAME, width W, length L
-# Draws diffusion, channel (scnmos / scpmoshvt), poly end caps and the
-# contacts with their li1 strips.  Returns the right edge of the diffusion.
-# Records pos(NAME,x1/x2/xc/w/y1/y2) for gates (y1/y2: the channel) and
-# pos(TAG,x/x1/x2/y1/y2) for contacts (x: centre, y1/y2: li1 strip).
-# ---------------------------------------------------------------------------
+# DEVICE CHAINS
+# A row of devices on shared diffusion, from x0. The n row grows up from
+# NBOT and the p row down from PTOP. Elements alternate between nodes and
+# gates and start and end with a contacted node:
+#   {c NET TAG ?OPTS?}  contacted node, recorded in hd::pos under TAG
+#   {s ?L?}             shared node without contact, at least L long
+#   {g NAME W L}        gate of device NAME
+# Node options:
+#   n N       at most N contacts
+#   len L     node at least L long, to leave room for wiring
+#   at l|r    contact at the left or right of a long node
+#   v lo|hi|mid  contacts low, high or centred (default: n low, p high)
+#   full 1    contacts may fill the diffusion height
+# A VGND node of the n row or a VPWR node of the p row is strapped to its
+# rail. Returns the right edge of the diffusion. Gates record x1, x2, xc, w,
+# y1 and y2 (the channel); nodes record x, x1, x2, y1 and y2 (the li1 strip)
+# and cy1, cy2 (the contacts).
 proc hd::chain {type x0 elems} {
     variable NBOT; variable PTOP; variable ENDCAP; variable CG; variable CT
     variable CE; variable CEND; variable CSP; variable POLYSP; variable SDEXT
@@ -284,6 +246,8 @@ proc hd::chain {type x0 elems} {
     set gi 0
     foreach e $elems {
         set kind [lindex $e 0]
+
+        # Gate
         if {$kind eq "g"} {
             lassign $e - name w l
             set y1 [expr {$type eq "n" ? $NBOT : $PTOP - $w}]
@@ -301,7 +265,8 @@ proc hd::chain {type x0 elems} {
             incr gi
             continue
         }
-        # a node: widths of the gates on either side
+
+        # Node between gates of widths wl and wr
         set wl [expr {$gi > 0 ? [lindex $gates [expr {$gi-1}] 2] : ""}]
         set wr [expr {$gi < $ng ? [lindex $gates $gi 2] : ""}]
         if {$wl eq ""} { set wl $wr }
@@ -311,6 +276,8 @@ proc hd::chain {type x0 elems} {
         set first [expr {$gi == 0}]
         set last [expr {$gi == $ng}]
         set mixed [expr {!$first && !$last && $wl != $wr}]
+
+        # Node length and contact position
         if {$kind eq "c"} {
             lassign $e - net tag
             set opts [lrange $e 3 end]
@@ -322,7 +289,6 @@ proc hd::chain {type x0 elems} {
             if {$first || $last} { set len [expr {max($len, $SDEXT)}] }
             if {$mixed} { set len [expr {max($len, $SDEXT + $PDSP)}] }
             set len [expr {max($len, [dict get $o len])}]
-            # where the contact sits along the node
             set at [dict get $o at]
             if {$at eq ""} {
                 if {$first} {
@@ -345,6 +311,8 @@ proc hd::chain {type x0 elems} {
             if {$wl != $wr} { set len [expr {$SDEXT + $PDSP}] }
             if {[llength $e] > 1} { set len [expr {max($len, [lindex $e 1])}] }
         }
+
+        # Diffusion, stepped where the widths differ
         set x2 [expr {$x + $len}]
         if {!$mixed} {
             set h [expr {$first ? $wr : ($last ? $wl : $wmax)}]
@@ -357,22 +325,21 @@ proc hd::chain {type x0 elems} {
                 drawdiff $type $dl $x [expr {$x + $SDEXT}] $wmax
             }
         }
+
+        # Contacts and their li1 strip
         if {$kind eq "c"} {
-            # contacts stay where the diffusion has the smaller width
+            # Contacts stay on the narrower side unless they sit under the wide part
             set hc [expr {$first ? $wr : ($last ? $wl : $wmin)}]
             if {$mixed} {
-                # a contact under the wide part may use its width
                 if {($at eq "l" && $wl > $wr) || ($at eq "r" && $wr > $wl)} {
                     set hc $wmax
                 }
             }
             set rail [expr {($type eq "n" && $net eq "VGND") || ($type eq "p" && $net eq "VPWR")}]
-            # contact zone: inside the diffusion by CE; the li1 strip runs
-            # 0.08 past the contacts (li.5) and keeps li.3 spacing to the li1
-            # rail unless it is the rail's own net
-            # unless told (full 1), contacts also keep out of the middle of
-            # the cell (li1 no higher than 0.595 over n, no lower than
-            # 2.125 over p), where the wiring runs
+
+            # The strip runs 0.08 past the contacts (li.5) and keeps li.3 to a
+            # rail of another net. Without full, it also stays out of the
+            # middle of the cell, where the wiring runs.
             set full [expr {[dict exists $o full] && [dict get $o full]}]
             if {$type eq "n"} {
                 set zlo [expr {$NBOT + $CE}]
@@ -430,11 +397,9 @@ proc hd::drawdiff {type layer x1 x2 h} {
     }
 }
 
-# ---------------------------------------------------------------------------
-# Gate contact: licon on poly at centre (x, y), with its poly pad and li1 pad.
-#   pdir  direction in which the poly pad is 0.08 past the contact (v or h)
-#   ldir  direction in which the li1 pad is 0.08 past the contact (v or h)
-# ---------------------------------------------------------------------------
+# CONTACTS
+# Gate contact centred at (x, y). The poly pad reaches 0.08 past the licon
+# along pdir and the li1 pad along ldir (v or h).
 proc hd::pc {x y {pdir v} {ldir h}} {
     set c 0.085
     if {$pdir eq "v"} {
@@ -450,9 +415,7 @@ proc hd::pc {x y {pdir v} {ldir h}} {
     rect polycont [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
 }
 
-# Diffusion contacts: a column of N licons at x (left edge x1), from y up,
-# on ndiff (type n) or pdiff (type p) that must already be there, with the
-# li1 strip 0.08 past them (li.5)
+# Column of n licons from (x1, y) up, on diffusion drawn before
 proc hd::dc {type x1 y {n 1}} {
     variable CT; variable CSP
     set cl [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
@@ -464,8 +427,8 @@ proc hd::dc {type x1 y {n 1}} {
         [expr {$y + $n * $CT + ($n - 1) * $CSP + 0.08}]
 }
 
-# li1 - met1 contact (mcon) at centre (x, y) with an li1 pad and a met1 pad
-# (met1 0.03 past the mcon, 0.06 in direction mdir)
+# li1 to met1 contact centred at (x, y). The met1 pad reaches 0.06 past the
+# mcon along mdir and 0.03 across it.
 proc hd::mcon {x y {mdir v}} {
     set c 0.085
     li [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
@@ -477,10 +440,8 @@ proc hd::mcon {x y {mdir v}} {
     rect mcon [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
 }
 
-# ---------------------------------------------------------------------------
-# Finish: check DRC (full rules), write .mag, GDS and LEF, and quit.
-# Exits non-zero when DRC finds anything, so a broken layout stops the build.
-# ---------------------------------------------------------------------------
+# DRC
+# Count full-style DRC errors in top, leaving out rules that match skip
 proc hd::drc_errors {top {skip ""}} {
     load $top
     select top cell
@@ -504,9 +465,8 @@ proc hd::drc_errors {top {skip ""}} {
     return $n
 }
 
-# Row cells have no taps inside, so Magic's full rules (nwell.4, LU.2, LU.3)
-# can only hold in a row: check the cell between two kit tap cells, flattened,
-# as a row would place it.
+# A row cell has no taps, so the tap rules (nwell.4, LU.2, LU.3) can only
+# hold in a row. The cell is checked flattened between two kit tap cells.
 proc hd::drc_in_row {} {
     variable cell; variable W; variable SITE
     set tap sky130_fd_sc_hd__tapvpwrvgnd_1
@@ -526,11 +486,10 @@ proc hd::drc_in_row {} {
     return $n
 }
 
-# Finish: number the ports in ORDER (a list of names, e.g. the schematic's),
-# write the .mag, GDS and LEF, then check Magic's full DRC twice: on the cell
-# alone (all rules but the tap rules nwell.4, LU.2, LU.3, which a tapless row
-# cell cannot meet alone) and on the cell between two kit taps.  Exits 1 if
-# either finds anything, so a broken layout stops the build; else exits 0.
+# OUTPUT
+# Number the ports in order, write the .mag, GDS and LEF under outdir (or
+# HD_OUTDIR), then check DRC alone and in a row. Magic exits 1 on any error
+# so the build stops.
 proc hd::finish {{outdir build} {order ""}} {
     variable cell
     if {[info exists ::env(HD_OUTDIR)]} { set outdir $::env(HD_OUTDIR) }

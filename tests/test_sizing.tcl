@@ -51,6 +51,25 @@ test capture-9 {a row with a missing figure fails} -body {
     capture_margin [list [dict create length 3.0 q_rise 1.6]] 1.6 3.0 $sweep
 } -returnCodes error -match glob -result {row without q_fall*}
 
+# WORST SAMPLE
+set samples [list {qi_min 1.59 q_max 0.002} {qi_min 1.31 q_max 0.001}]
+
+test extreme-1 {lowest of unequal samples} -body {
+    list [extreme $samples qi_min lowest] [extreme [lreverse $samples] qi_min lowest]
+} -result {1.31 1.31}
+
+test extreme-2 {highest of unequal samples} -body {
+    list [extreme $samples q_max highest] [extreme [lreverse $samples] q_max highest]
+} -result {0.002 0.002}
+
+test extreme-3 {no samples fails} -body {
+    extreme {} qi_min lowest
+} -returnCodes error -result {no rows for qi_min}
+
+test extreme-4 {a sample without the figure fails} -body {
+    extreme [list {q_max 0.001}] qi_min lowest
+} -returnCodes error -match glob -result {row without qi_min*}
+
 # NGSPICE OUTPUT
 test parse-1 {result rows are read} -body {
     parse_rows deck "x\nrow length=1.5 q_rise=1.6 q_fall=1e-9 width_ps=212.5\n"

@@ -21,7 +21,6 @@ set corners {
     sf_n40C_1v60 sf 1.60 -40
 }
 set lengths {0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.8 2.0 2.2 2.5 3.0}
-set design_length 3.0
 
 proc fail {message} {
     if {![info exists ::sizing_main]} { error $message }
@@ -54,6 +53,7 @@ proc parametrise {text} {
             lassign $fields name drain gate source bulk model
             set ends [lsort [list $drain $source]]
             if {$model eq "sky130_fd_pr__nfet_01v8" && $gate eq "CMP" && $ends eq {VGND Z}} {
+                regexp {\mL=(\S+)} $line -> ::design_length
                 regsub {\mL=\S+} $line {L={ldelay}} line
                 dict incr found delay
             }
@@ -71,10 +71,10 @@ proc parametrise {text} {
     return [join $lines \n]
 }
 
-proc models_file {process} {
+proc models_file {process {mismatch 0}} {
     global models_dir out
-    set path $out/models_$process.spice
-    set text ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+    set path $out/models_$process[expr {$mismatch ? "_mismatch" : ""}].spice
+    set text ".param MC_MM_SWITCH=$mismatch\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
     append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
     foreach file [list parameters_fet_$process parameters_res_nom parameters_cap_nom models_global models_fet] {
         append text ".include $models_dir/$file.spice\n"
@@ -110,14 +110,37 @@ proc capture_margin {rows vdd design_length lengths} {
     return [list [dict get $first length] [dict get $first width_ps] [dict get $design width_ps] $margin]
 }
 
+# WORST SAMPLE
+proc extreme {rows key sense} {
+    set best ""
+    foreach row $rows {
+        if {![dict exists $row $key]} { error "row without $key: $row" }
+        set value [dict get $row $key]
+        if {$best eq "" || ($sense eq "lowest" ? $value < $best : $value > $best)} {
+            set best $value
+        }
+    }
+    if {$best eq ""} { error "no rows for $key" }
+    return $best
+}
+
 # RUNS
-proc deck {template corner_name slew values} {
+# A seed turns on device mismatch, one sample for each ngspice process.
+proc deck {template corner_name slew values {seed ""}} {
     global corners out
     set index [lsearch -exact $corners $corner_name]
     lassign [lrange $corners $index+1 $index+3] process vdd temp
     set name [file rootname [file tail $template]]_${corner_name}_$slew
-    set text [string map [list @MODELS@ [models_file $process] @CELL@ [file normalize $out/cell.spice] \
-        @VDD@ $vdd @HALF@ [expr {$vdd / 2.0}] @TEMP@ $temp @SLEW@ $slew @LENGTHS@ $values @WIDTHS@ $values] [slurp $template]]
+    set models [models_file $process 0]
+    if {$seed ne ""} {
+        append name _seed$seed
+        set models [models_file $process 1]
+    }
+    set text [string map [list @MODELS@ $models @CELL@ [file normalize $out/cell.spice] \
+        @LDELAY@ $::design_length @VDD@ $vdd @HALF@ [expr {$vdd / 2.0}] @TEMP@ $temp @SLEW@ $slew @LENGTHS@ $values @WIDTHS@ $values] [slurp $template]]
+    if {$seed ne ""} {
+        set text [regsub {\n} $text "\n.option seed=$seed\n"]
+    }
     spit $out/$name.sp $text
     return $name
 }
@@ -175,6 +198,10 @@ set ::sizing_main 1
 file mkdir $out
 if {![file exists $schematic]} { fail "$schematic is missing, run make netlist" }
 spit $out/cell.spice [parametrise [slurp $schematic]]
+if {![string is double -strict $design_length]} { fail "delay nfet length '$design_length' is not a number" }
+if {[lsearch -real $lengths $design_length] < 0} {
+    set lengths [lsort -real [linsert $lengths end $design_length]]
+}
 
 set capture_corners {tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60 fs_100C_1v60 fs_n40C_1v60}
 set names {}
@@ -192,6 +219,14 @@ foreach corner {fs_100C_1v60 ss_100C_1v60 tt_025C_1v80} {
 foreach corner {ff_n40C_1v95 sf_100C_1v60 sf_n40C_1v60 fs_100C_1v60 tt_025C_1v80} {
     lappend names [deck study/sizing/rising_edge.sp $corner 0.01n {}]
 }
+set mismatch_corners {ff_n40C_1v95 sf_100C_1v60 sf_n40C_1v60}
+set samples 30
+foreach corner $mismatch_corners {
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend names [deck study/sizing/rising_edge.sp $corner 0.01n {} $seed]
+    }
+}
+lappend names [deck study/sizing/delay_current.sp tt_025C_1v80 0.01n {}]
 set results [run_all $names]
 
 # REPORT
@@ -232,6 +267,19 @@ foreach corner {ff_n40C_1v95 sf_100C_1v60 sf_n40C_1v60 fs_100C_1v60 tt_025C_1v80
         append report [format "%-14s %6.2f %8.3f %8.3f\n" $corner [expr {[dict get $row slew] * 1e9}] [dict get $row qi_min] [dict get $row q_max]]
     }
 }
+
+append report "\nRISING CLK_N EDGE UNDER MISMATCH, $samples SAMPLES, WORST OVER THE THREE SLEWS\n"
+append report [format "%-14s %8s %8s\n" corner qi_min q_max]
+foreach corner $mismatch_corners {
+    set rows {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend rows {*}[dict get $results rising_edge_${corner}_0.01n_seed$seed]
+    }
+    append report [format "%-14s %8.3f %8.3f\n" $corner [extreme $rows qi_min lowest] [extreme $rows q_max highest]]
+}
+
+append report "\nDELAY NFET (W 0.42 um, L $design_length um) MEAN CURRENT, DRAIN FROM VDD TO VDD/2, tt_025C_1v80\n"
+append report [format "%.1f uA\n" [dict get [lindex [dict get $results delay_current_tt_025C_1v80_0.01n] 0] current_ua]]
 
 spit $out/sizing.txt $report
 puts -nonewline $report
