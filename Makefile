@@ -39,7 +39,7 @@ build/extracted/%.spice: build/gds/%.gds build/spice/%.spice $(CONFIG)
 views: $(CELLS:%=build/lef/%.lef)
 	cp $^ views/lef/
 
-study: netlist
+study: netlist extract
 	tclsh study/sizing/sizing.tcl
 
 unit:

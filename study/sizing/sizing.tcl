@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set cell deflux_hd__cgdfxtn_1
 set schematic build/spice/$cell.spice
+set extracted [file normalize build/extracted/$cell.spice]
 set out [file normalize build/study]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]/sky130A
 set models_dir $pdk/libs.tech/combined/continuous
@@ -126,17 +127,22 @@ proc extreme {rows key sense} {
 
 # RUNS
 # A seed turns on device mismatch, one sample for each ngspice process.
-proc deck {template corner_name slew values {seed ""}} {
+proc deck {template corner_name slew values {seed ""} {netlist ""}} {
     global corners out
     set index [lsearch -exact $corners $corner_name]
     lassign [lrange $corners $index+1 $index+3] process vdd temp
     set name [file rootname [file tail $template]]_${corner_name}_$slew
     set models [models_file $process 0]
+    if {$netlist eq ""} {
+        set netlist [file normalize $out/cell.spice]
+    } else {
+        append name _extracted
+    }
     if {$seed ne ""} {
         append name _seed$seed
         set models [models_file $process 1]
     }
-    set text [string map [list @MODELS@ $models @CELL@ [file normalize $out/cell.spice] \
+    set text [string map [list @MODELS@ $models @CELL@ $netlist \
         @LDELAY@ $::design_length @VDD@ $vdd @HALF@ [expr {$vdd / 2.0}] @TEMP@ $temp @SLEW@ $slew @LENGTHS@ $values @WIDTHS@ $values] [slurp $template]]
     if {$seed ne ""} {
         set text [regsub {\n} $text "\n.option seed=$seed\n"]
@@ -197,6 +203,7 @@ set ::sizing_main 1
 
 file mkdir $out
 if {![file exists $schematic]} { fail "$schematic is missing, run make netlist" }
+if {![file exists $extracted]} { fail "$extracted is missing, run make extract" }
 spit $out/cell.spice [parametrise [slurp $schematic]]
 if {![string is double -strict $design_length]} { fail "delay nfet length '$design_length' is not a number" }
 if {[lsearch -real $lengths $design_length] < 0} {
@@ -226,6 +233,11 @@ foreach corner $mismatch_corners {
         lappend names [deck study/sizing/rising_edge.sp $corner 0.01n {} $seed]
     }
 }
+foreach corner $capture_corners {
+    foreach slew {0.01n 1.5n} {
+        lappend names [deck study/sizing/capture.sp $corner $slew $design_length "" $extracted]
+    }
+}
 lappend names [deck study/sizing/delay_current.sp tt_025C_1v80 0.01n {}]
 set results [run_all $names]
 
@@ -241,6 +253,16 @@ foreach corner $capture_corners {
         }
         lassign $result length narrowest design margin
         append report [format "%-14s %-6s %8.2f %10.0f %10.0f %7.2f\n" $corner $slew $length $narrowest $design $margin]
+    }
+}
+
+append report "\nEXTRACTED LAYOUT AT THE DESIGN LENGTH\n"
+append report [format "%-14s %-6s %8s %8s %10s\n" corner slew q_rise q_fall width_ps]
+foreach corner $capture_corners {
+    foreach slew {0.01n 1.5n} {
+        set row [lindex [dict get $results capture_${corner}_${slew}_extracted] 0]
+        append report [format "%-14s %-6s %8.3f %8.3f %10.0f\n" $corner $slew \
+            [dict get $row q_rise] [dict get $row q_fall] [dict get $row width_ps]]
     }
 }
 
