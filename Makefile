@@ -48,10 +48,11 @@ unit:
 signoff: all
 	/usr/bin/time -f "signoff run: %e s wall, %U s user, %S s system" signoff run $(CONFIG)
 
-# Unit tests and sign-off both run, and either failing fails the target
+# Unit tests, the study and sign-off all run, and any failing fails the target
 test: all
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory study || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -29,7 +29,7 @@ In OpenROAD-flow-scripts these go into ADDITIONAL_LEFS, ADDITIONAL_GDS and, once
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem schematics, runs the Magic layout scripts (GDS and LEF) and extracts every cell with `signoff extract` |
-| `make test` | builds everything, runs the unit tests (`tests/run.tcl`) and then `signoff run signoff/deflux_hd.toml` |
+| `make test` | builds everything, runs the unit tests (`tests/run.tcl`), the sizing study and then `signoff run signoff/deflux_hd.toml` |
 | `make study` | the sizing study of deflux_hd__cgdfxtn_1 (doc/cgdfxtn_1.rst) |
 | `make views` | copies the built LEF into views/lef after a layout change |
 
