@@ -234,7 +234,8 @@ Note that the xschem netlist used for LVS carries no source and drain areas, so 
 Known costs
 -----------
 
-- Arming takes 0.8 ns at fs and 1.3 ns at ss_100C_1v60, because CMP discharges through three series nfets and Z rises through two series hvt pfets. D must differ from Q this long before the falling edge, so the setup time will be of that order, and the clock high phase must be at least as long.
+- Arming takes 0.8 ns at fs and 1.3 ns at ss_100C_1v60 on the schematic, because CMP discharges through three series nfets into the large gate of the delay nfet and Z rises through two series hvt pfets. D must differ from Q this long before the falling edge, and the clock high phase must be at least as long. On the extracted layout the setup time is 1.2 ns at tt_025C_1v80 and over 1.5 ns at ss_100C_1v60 (design review D1 and the setup row of signoff/pending).
+- With the clock parked high, D equal to Q and CMP left low, CMP drifts to mid-rail and the delay inverter draws 45 to 182 nA (the clock parked high table of ``make study``), against under 0.4 nA in the normal state. A weak nfet from X to VGND gated by Z fixes it on the schematic and also arms about 30% sooner. It takes the place of the stacked pfet, and it needs a layout change that is still open (design review D1).
 - The hold time of a pulse flop follows its pulse, which is 0.6 to 1.0 ns on the extracted layout. Blocks need hold buffers on short paths into these flops.
 
 Layout

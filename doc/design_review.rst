@@ -90,3 +90,35 @@ A second reading of the plan raised three more cases. Each was run as the shorte
      - high
      - The case held. With a 2.5 um delay nfet the margin at fs_n40C_1v60 was 1.73 with a 0.01 ns clock slew and 1.31 with 1.5 ns. The delay nfet was lengthened to 3.0 um. The pulse bench must take the least margin over both data edges and over clock slews of 0.01 and 1.5 ns, in the nominal run and in each mismatch sample.
      - ``make study`` (both data edges, both slews); rows cgdfxtn_1_pulse_margin and cgdfxtn_1_capture (pending, bench work)
+
+Review of the first cell
+------------------------
+
+A reviewer who had no part in the design was given the specification, the plan, doc/cgdfxtn_1.rst and the netlists of deflux_hd__cgdfxtn_1, and simulated cases against the extracted layout. Three faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CLK_N is parked high with D equal to Q while CMP is low, which happens after power-up with the clock high or when D returns to Q during the high phase. Nothing holds CMP, so it leaks to mid-rail and the delay inverter conducts from rail to rail. On the extracted layout the supply current at fs_100C_1v60 rises from 0.5 nA to 1.13 uA over 93 us. On the schematic, with CMP left at VDD/3, CMP stays at 0.53 to 0.66 V and the cell draws 45 to 182 nA at the four sign-off corners against under 0.4 nA in its normal state. The stored value is never disturbed.
+     - medium
+     - Open. A weak nfet from X to VGND gated by Z holds CMP low through the evaluate nfet whenever the pulse stack is armed and the clock is high, and the evaluate nfet isolates it while the clock is low. Spending the stacked pfet of the delay inverter on it keeps the count at 24. On the schematic this variant holds CMP at 0 V in the same case, keeps every capture margin of the study within 0.02 and arms about 30% sooner. It needs a layout change, which was not done in this round.
+     - ``make study`` (clock parked high table); open in signoff/pending
+   * - D2
+     - With the load at sky130_fd_sc_hd__dfxtp_1's max_capacitance of each corner (0.1025 pF at ss_100C_1v60, 0.162 pF at tt, 0.216 pF at ff_n40C_1v95), the Q rise slew of the extracted cell is 1.73, 2.05 and 2.48 ns, over the 1.5 ns max_transition. About 20% of it comes from li1 resistance in the layout, 878 ohm from the VPWR port to the output pfet source.
+     - medium
+     - Open. The Liberty must state the cell's own max_capacitance, where the rise slew reaches 1.5 ns, and the output pfet source should be tied to the rail locally.
+     - open in signoff/pending (Liberty work)
+   * - D3
+     - A 100 us stopped-clock run at a 1 ns maximum time step reported a failed capture at ff_100C_1v95 that a 0.1 ns step did not, with WS and P above VDD in the coarse run.
+     - low
+     - For the static bench: run the long hold at a coarse step, then the clock edge and the capture from the saved state at a 5 ps step, and check that two step sizes agree.
+     - open in signoff/pending (the static bench)
+
+The same review ran, without a failure, the rising clock edge with D different from Q (both polarities, slews up to 3 ns, seven corners), D toggling with the clock held at either level (eight corners), the clock stopped high or low for 100 us at 100 C, D glitches of 150 and 400 ps around the falling edge, hold, power-up with the clock at either level, and the latch write at fs and ss under mismatch (20 seeds at each of four corners). It also measured the setup time on the extracted layout at 1.2 ns at tt_025C_1v80 and 1.4 ns at fs_n40C_1v60, and found no capture within 1.5 ns at ss_100C_1v60. It did not run coupling from Q into the latch, sf under mismatch on the extracted netlist, or mismatch on D1 and D2.
