@@ -83,7 +83,7 @@ A second reading of the plan raised three more cases. Each was run as the shorte
    * - C2
      - On a slow rising CLK_N edge with D different from Q, CMP falls slowly while Z rises, so the pulse stack and the write device may all conduct and flip the latch half a cycle early. The worst case is fast nfets with slow pfets, a corner the plan does not run.
      - high
-     - Z's pull-up is a stack of two pfets, which lowers the switching point of the delay inverter so Z rises only once CMP is low. At nominal the latch node stays within 0.01 V of VDD at ff_n40C_1v95, sf_100C_1v60, sf_n40C_1v60, fs_100C_1v60 and tt_025C_1v80 for clock slews of 0.01, 0.5 and 1.5 ns. With 30 mismatch samples at ff_n40C_1v95, sf_100C_1v60 and sf_n40C_1v60 QI stays within 10 mV of VDD.
+     - The case did not hold. At nominal the latch node stays within 0.01 V of VDD at ff_n40C_1v95, sf_100C_1v60, sf_n40C_1v60, fs_100C_1v60 and tt_025C_1v80 for clock slews of 0.01, 0.5 and 1.5 ns. With 30 mismatch samples at ff_n40C_1v95, sf_100C_1v60 and sf_n40C_1v60 QI stays within 10 mV of VDD. This holds both for the first version, whose delay inverter had two stacked pfets, and for the present one with a single pfet.
      - ``make study`` at nominal and under mismatch, on the schematic; a row on the extracted layout is open in signoff/pending
    * - C3
      - The two latch sides carry different loads and a slow clock edge makes CMP rise slowly, so a margin taken with one data edge and a fast clock can pass while the other case fails.
@@ -108,12 +108,12 @@ A reviewer who had no part in the design was given the specification, the plan, 
    * - D1
      - CLK_N is parked high with D equal to Q while CMP is low, which happens after power-up with the clock high or when D returns to Q during the high phase. Nothing holds CMP, so it leaks to mid-rail and the delay inverter conducts from rail to rail. On the extracted layout the supply current at fs_100C_1v60 rises from 0.5 nA to 1.13 uA over 93 us. On the schematic, with CMP left at VDD/3, CMP stays at 0.53 to 0.66 V and the cell draws 45 to 182 nA at the four sign-off corners against under 0.4 nA in its normal state. The stored value is never disturbed.
      - medium
-     - Open. A weak nfet from X to VGND gated by Z holds CMP low through the evaluate nfet whenever the pulse stack is armed and the clock is high, and the evaluate nfet isolates it while the clock is low. Spending the stacked pfet of the delay inverter on it keeps the count at 24. On the schematic this variant holds CMP at 0 V in the same case, keeps every capture margin of the study within 0.02 and arms about 30% sooner. It needs a layout change, which was not done in this round.
-     - ``make study`` (clock parked high table); open in signoff/pending
+     - Fixed. A minimum nfet from X to VGND gated by Z holds CMP low through the evaluate nfet whenever the pulse stack is armed and the clock is high, and the evaluate nfet isolates it while the clock is low. It takes the place of the second pfet of the delay inverter, so the count stays at 24. CMP now ends at 0 V and the supply current is 0.02 to 0.36 nA in the same case, on the schematic and on the extracted layout. Every capture margin of the study moved by at most 0.02 and the cell arms about 30% sooner. The cell grew from 28 to 29 sites.
+     - ``make study`` (clock parked high table)
    * - D2
      - With the load at sky130_fd_sc_hd__dfxtp_1's max_capacitance of each corner (0.1025 pF at ss_100C_1v60, 0.162 pF at tt, 0.216 pF at ff_n40C_1v95), the Q rise slew of the extracted cell is 1.73, 2.05 and 2.48 ns, over the 1.5 ns max_transition. About 20% of it comes from li1 resistance in the layout, 878 ohm from the VPWR port to the output pfet source.
      - medium
-     - Open. The Liberty must state the cell's own max_capacitance, where the rise slew reaches 1.5 ns, and the output pfet source should be tied to the rail locally.
+     - Partly fixed. The output pfet source now has three contacts to the rail, which brings that resistance from 878 ohm to 268 ohm. The Liberty must still state the cell's own max_capacitance, where the rise slew reaches 1.5 ns.
      - open in signoff/pending (Liberty work)
    * - D3
      - A 100 us stopped-clock run at a 1 ns maximum time step reported a failed capture at ff_100C_1v95 that a 0.1 ns step did not, with WS and P above VDD in the coarse run.
@@ -121,4 +121,4 @@ A reviewer who had no part in the design was given the specification, the plan, 
      - For the static bench: run the long hold at a coarse step, then the clock edge and the capture from the saved state at a 5 ps step, and check that two step sizes agree.
      - open in signoff/pending (the static bench)
 
-The same review ran, without a failure, the rising clock edge with D different from Q (both polarities, slews up to 3 ns, seven corners), D toggling with the clock held at either level (eight corners), the clock stopped high or low for 100 us at 100 C, D glitches of 150 and 400 ps around the falling edge, hold, power-up with the clock at either level, and the latch write at fs and ss under mismatch (20 seeds at each of four corners). It also measured the setup time on the extracted layout at 1.2 ns at tt_025C_1v80 and 1.4 ns at fs_n40C_1v60, and found no capture within 1.5 ns at ss_100C_1v60. It did not run coupling from Q into the latch, sf under mismatch on the extracted netlist, or mismatch on D1 and D2.
+The same review ran, without a failure, the rising clock edge with D different from Q (both polarities, slews up to 3 ns, seven corners), D toggling with the clock held at either level (eight corners), the clock stopped high or low for 100 us at 100 C, D glitches of 150 and 400 ps around the falling edge, hold, power-up with the clock at either level, and the latch write at fs and ss under mismatch (20 seeds at each of four corners). It also measured the setup time of the first layout at 1.2 ns at tt_025C_1v80 and 1.4 ns at fs_n40C_1v60, and found no capture within 1.5 ns at ss_100C_1v60. These runs were made before the hold nfet of D1 was added and have not been repeated on the present layout. It did not run coupling from Q into the latch, sf under mismatch on the extracted netlist, or mismatch on D1 and D2.

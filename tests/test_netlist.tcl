@@ -75,7 +75,7 @@ test netlist-real-2 {every device is a kit nfet or hvt pfet with its body on the
         dict incr count "$model $body"
     }
     lsort -stride 2 -index 0 $count
-} -result {{sky130_fd_pr__nfet_01v8 VNB} 15 {sky130_fd_pr__pfet_01v8_hvt VPB} 9}
+} -result {{sky130_fd_pr__nfet_01v8 VNB} 16 {sky130_fd_pr__pfet_01v8_hvt VPB} 8}
 
 test netlist-real-3 {the check mode accepts the written netlist} -body {
     netlist_command --check [file join $scratch real $cell.spice] $cell $symbol

@@ -7,7 +7,7 @@ E {}
 T {PORTS} -560 -120 0 0 0.4 0.4 {}
 T {DATA INVERTER} -80 -120 0 0 0.4 0.4 {}
 T {DATA BUFFER} 240 -120 0 0 0.4 0.4 {}
-T {PRECHARGE, KEEPER, EVALUATE AND COMPARE} 680 -120 0 0 0.4 0.4 {}
+T {PRECHARGE, KEEPER, EVALUATE, COMPARE AND HOLD} 680 -120 0 0 0.4 0.4 {}
 T {DELAY INVERTER I2} 1280 -120 0 0 0.4 0.4 {}
 T {WRITE AND PULSE STACK} 1640 -120 0 0 0.4 0.4 {}
 T {LATCH A} 2240 -120 0 0 0.4 0.4 {}
@@ -69,21 +69,19 @@ N 1020 310 1020 350 {lab=CB}
 N 1020 350 1020 390 {lab=CB}
 N 1020 350 1080 350 {lab=CB}
 N 1020 450 1020 470 {lab=VGND}
+N 1020 530 1020 550 {lab=X}
+N 980 580 960 580 {lab=Z}
+N 1020 580 1080 580 {lab=VNB}
+N 1020 610 1020 630 {lab=VGND}
 N 980 420 960 420 {lab=QIB}
 N 1020 420 1080 420 {lab=VNB}
-N 1380 -30 1380 -50 {lab=VPWR}
-N 1380 0 1440 0 {lab=VPB}
-N 1380 30 1380 70 {lab=ZP}
-N 1380 70 1380 110 {lab=ZP}
-N 1380 70 1440 70 {lab=ZP}
+N 1380 90 1380 110 {lab=VPWR}
 N 1380 140 1440 140 {lab=VPB}
 N 1380 170 1380 210 {lab=Z}
 N 1380 210 1380 250 {lab=Z}
 N 1380 210 1440 210 {lab=Z}
 N 1380 310 1380 330 {lab=VGND}
 N 1380 280 1440 280 {lab=VNB}
-N 1340 0 1320 0 {lab=CMP}
-N 1320 0 1320 140 {lab=CMP}
 N 1320 140 1340 140 {lab=CMP}
 N 1320 140 1320 280 {lab=CMP}
 N 1320 280 1340 280 {lab=CMP}
@@ -338,7 +336,7 @@ spiceprefix=X
 C {lab_pin.sym} 1020 470 0 1 {name=p49 lab=VGND}
 C {lab_pin.sym} 960 420 0 0 {name=p50 lab=QIB}
 C {lab_pin.sym} 1080 420 0 1 {name=p51 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1360 0 0 0 {name=MPZP
+C {sky130_fd_pr/nfet_01v8.sym} 1000 580 0 0 {name=MNHOLD
 W=0.42
 L=0.15
 nf=1
@@ -349,12 +347,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 -50 0 1 {name=p53 lab=VPWR}
-C {lab_pin.sym} 1440 0 0 1 {name=p54 lab=VPB}
-C {lab_pin.sym} 1440 70 0 1 {name=p55 lab=ZP}
+C {lab_pin.sym} 1020 530 0 1 {name=p104 lab=X}
+C {lab_pin.sym} 960 580 0 0 {name=p105 lab=Z}
+C {lab_pin.sym} 1080 580 0 1 {name=p106 lab=VNB}
+C {lab_pin.sym} 1020 630 0 1 {name=p107 lab=VGND}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1360 140 0 0 {name=MPZ
 W=0.42
 L=0.15
@@ -369,6 +368,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
+C {lab_pin.sym} 1380 90 0 1 {name=p53 lab=VPWR}
 C {lab_pin.sym} 1440 140 0 1 {name=p57 lab=VPB}
 C {lab_pin.sym} 1440 210 0 1 {name=p58 lab=Z}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 280 0 0 {name=MNZ

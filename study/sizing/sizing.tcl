@@ -229,6 +229,7 @@ foreach corner {ff_n40C_1v95 sf_100C_1v60 sf_n40C_1v60 fs_100C_1v60 tt_025C_1v80
 set parked_corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 fs_100C_1v60}
 foreach corner $parked_corners {
     lappend names [deck study/sizing/parked_high.sp $corner 0.01n {}]
+    lappend names [deck study/sizing/parked_high.sp $corner 0.01n {} "" $extracted]
 }
 set mismatch_corners {ff_n40C_1v95 sf_100C_1v60 sf_n40C_1v60}
 set samples 30
@@ -287,10 +288,12 @@ foreach corner {fs_100C_1v60 ss_100C_1v60 tt_025C_1v80} {
 }
 
 append report "\nCLOCK PARKED HIGH, D EQUAL TO Q, CMP LEFT AT VDD/3 (10 us to 20 us)\n"
-append report [format "%-14s %8s %8s %10s\n" corner cmp_end q_end supply_na]
+append report [format "%-14s %-10s %8s %8s %10s\n" corner netlist cmp_end q_end supply_na]
 foreach corner $parked_corners {
-    set row [lindex [dict get $results parked_high_${corner}_0.01n] 0]
-    append report [format "%-14s %8.3f %8.3f %10.2f\n" $corner [dict get $row cmp_end] [dict get $row q_end] [dict get $row supply_na]]
+    foreach {netlist suffix} {schematic "" extracted _extracted} {
+        set row [lindex [dict get $results parked_high_${corner}_0.01n$suffix] 0]
+        append report [format "%-14s %-10s %8.3f %8.3f %10.2f\n" $corner $netlist [dict get $row cmp_end] [dict get $row q_end] [dict get $row supply_na]]
+    }
 }
 
 append report "\nRISING CLK_N EDGE WITH D DIFFERING FROM Q (QI must stay high)\n"

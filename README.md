@@ -8,7 +8,7 @@ The cells save clock power in blocks whose registers mostly hold their value. Th
 
 | Cell | Function | Clock | State |
 |---|---|---|---|
-| deflux_hd__cgdfxtn_1 | clock-gated pulse-triggered D flop | falling CLK_N | 28 sites, drawn and LVS clean; Liberty and benches open |
+| deflux_hd__cgdfxtn_1 | clock-gated pulse-triggered D flop | falling CLK_N | 29 sites, drawn and LVS clean; Liberty and benches open |
 
 The other cells of the specification are listed in signoff/pending until they are built.
 
