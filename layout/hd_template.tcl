@@ -57,44 +57,19 @@ proc hd::m1   {x1 y1 x2 y2} { rect metal1 $x1 $y1 $x2 $y2 }
 proc hd::poly {x1 y1 x2 y2} { rect poly $x1 $y1 $x2 $y2 }
 
 # Wires along centre points {x y x y ...}, horizontal or vertical segments
-proc hd::lipath {pts {w 0.17}} {
+proc hd::path {layer pts w} {
     set h [expr {$w / 2.0}]
     set n [expr {[llength $pts] / 2}]
     for {set i 0} {$i < $n - 1} {incr i} {
-        set x1 [lindex $pts [expr {2*$i}]]
-        set y1 [lindex $pts [expr {2*$i+1}]]
-        set x2 [lindex $pts [expr {2*$i+2}]]
-        set y2 [lindex $pts [expr {2*$i+3}]]
-        li [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
-           [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+        lassign [lrange $pts [expr {2*$i}] [expr {2*$i+3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
+            [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
     }
 }
 
-proc hd::polypath {pts {w 0.15}} {
-    set h [expr {$w / 2.0}]
-    set n [expr {[llength $pts] / 2}]
-    for {set i 0} {$i < $n - 1} {incr i} {
-        set x1 [lindex $pts [expr {2*$i}]]
-        set y1 [lindex $pts [expr {2*$i+1}]]
-        set x2 [lindex $pts [expr {2*$i+2}]]
-        set y2 [lindex $pts [expr {2*$i+3}]]
-        poly [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
-             [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
-    }
-}
-
-proc hd::m1path {pts {w 0.14}} {
-    set h [expr {$w / 2.0}]
-    set n [expr {[llength $pts] / 2}]
-    for {set i 0} {$i < $n - 1} {incr i} {
-        set x1 [lindex $pts [expr {2*$i}]]
-        set y1 [lindex $pts [expr {2*$i+1}]]
-        set x2 [lindex $pts [expr {2*$i+2}]]
-        set y2 [lindex $pts [expr {2*$i+3}]]
-        m1 [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
-           [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
-    }
-}
+proc hd::lipath   {pts {w 0.17}} { path locali $pts $w }
+proc hd::polypath {pts {w 0.15}} { path poly $pts $w }
+proc hd::m1path   {pts {w 0.14}} { path metal1 $pts $w }
 
 # CELL FRAME
 proc hd::begin {name} {
