@@ -318,4 +318,4 @@ Sign-off
 
 ``make test`` builds the cell from source and runs ``signoff run signoff/deflux_hd.toml`` whole. The checks lock, drc, abutment, lvs (24 devices and 7 ports), pex, lef, original, logic (all four corners) and rebuilt pass. liberty, arcs, routed and every specification row are open in signoff/pending, together with the cells and faults not built yet.
 
-The first whole sign-off run, inside ``make test`` at commit 5e0485b on this machine (8 cores), took 9.3 s of wall time and 40 CPU-seconds. The whole of ``.ci/run`` on a clean clone of that commit, with the system packages already installed, took 21 s of wall time and 49 CPU-seconds. Both are far inside the specification's 60 minutes. The spec rows run no bench yet, so these figures will grow with the benches and the characteriser.
+The first whole sign-off run, inside ``make test`` at commit 5e0485b on this machine (8 cores), took 9.3 s of wall time and 40 CPU-seconds. At commit ffc2bfe the whole of ``.ci/run`` on a clean clone, with the system packages already installed, took 128 s of wall time and 11.8 CPU-minutes, of which the sign-off run took 9.1 s and 38 CPU-seconds and the sizing study most of the rest. Both are far inside the specification's 60 minutes and the plan's 110 CPU-minutes. The spec rows run no bench yet, so these figures will grow with the benches and the characteriser.
