@@ -18,7 +18,7 @@ Review of the plan
    * - R1
      - Loading the kit's combined model library costs 7.5 to 9 s for each ngspice process, so one process per deck would take about 11 CPU-hours for the first release.
      - high
-     - One ngspice process for each table or search, with the loops in ``.control``. Decks include only the fet model files of the combined library. The sizing study already works this way (18 processes, each loading in under a second).
+     - One ngspice process for each table or search, with the loops in ``.control``. Decks include only the fet model files of the combined library, with the resistor and capacitor parameter files that models_global needs. The sizing study already works this way. Each sweep loops inside one process, only mismatch samples take a process each, and every process loads its models in under a second.
      - the characteriser and its model-subset test (Liberty work); CI prints wall and CPU time
    * - R2
      - A hold stated as the worst of 30 mismatch samples covers only about 2 sigma, and signoff draws other samples, so each comparison passes with probability one half.
