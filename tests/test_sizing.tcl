@@ -70,6 +70,10 @@ test extreme-4 {a sample without the figure fails} -body {
     extreme [list {q_max 0.001}] qi_min lowest
 } -returnCodes error -match glob -result {row without qi_min*}
 
+test extreme-5 {an unknown sense fails} -body {
+    extreme $samples qi_min worst
+} -returnCodes error -result {unknown sense worst}
+
 # NGSPICE OUTPUT
 test parse-1 {result rows are read} -body {
     parse_rows deck "x\nrow length=1.5 q_rise=1.6 q_fall=1e-9 width_ps=212.5\n"

@@ -1,7 +1,7 @@
 * cgdfxtn_1 CMP keeper against the compare network
 .include @MODELS@
 .include @CELL@
-.param vdd=@VDD@ ldelay=3.0 lkeep=1.0 wkeep=0.42 slew=@SLEW@
+.param vdd=@VDD@ ldelay=@LDELAY@ lkeep=1.0 wkeep=0.42 slew=@SLEW@
 .param ramp={slew/0.6}
 .temp @TEMP@
 

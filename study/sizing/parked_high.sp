@@ -1,7 +1,7 @@
 * cgdfxtn_1 supply current with the clock parked high, D equal to Q and CMP left half way
 .include @MODELS@
 .include @CELL@
-.param vdd=@VDD@ ldelay=3.0 lkeep=1.0 wkeep=0.42 slew=@SLEW@
+.param vdd=@VDD@ ldelay=@LDELAY@ lkeep=1.0 wkeep=0.42 slew=@SLEW@
 .temp @TEMP@
 
 Vdd VPWR 0 {vdd}

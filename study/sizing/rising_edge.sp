@@ -1,7 +1,7 @@
 * cgdfxtn_1 false write on a slow rising CLK_N edge with D differing from Q
 .include @MODELS@
 .include @CELL@
-.param vdd=@VDD@ ldelay=3.0 lkeep=1.0 wkeep=0.42 slew=0.01n
+.param vdd=@VDD@ ldelay=@LDELAY@ lkeep=1.0 wkeep=0.42 slew=0.01n
 .param ramp={slew/0.6}
 .temp @TEMP@
 

@@ -113,6 +113,7 @@ proc capture_margin {rows vdd design_length lengths} {
 
 # WORST SAMPLE
 proc extreme {rows key sense} {
+    if {$sense ni {lowest highest}} { error "unknown sense $sense" }
     set best ""
     foreach row $rows {
         if {![dict exists $row $key]} { error "row without $key: $row" }
