@@ -3,53 +3,301 @@ namespace import ::tcltest::*
 
 set ::sizing_test 1
 source [file join [file dirname [info script]] .. study sizing sizing.tcl]
+set cases [file join $root tests cases]
 
-proc row {length rise fall width} {
-    return [dict create length $length q_rise $rise q_fall $fall width_ps $width]
+proc line_of {text name} {
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $name} { return $line }
+    }
+    return ""
 }
 
-set sweep {1.0 1.5 2.0 3.0}
-set rows [list [row 1.0 0.1 0.0 100] [row 1.5 1.6 0.0 200] [row 2.0 1.6 0.0 300] [row 3.0 1.6 0.0 500]]
+proc field {line key} {
+    return [device_field $line $key]
+}
 
-# SHORTEST CAPTURING LENGTH
-test capture-1 {narrowest pulse at the shortest capturing length} -body {
-    capture_margin $rows 1.6 3.0 $sweep
-} -result {1.5 200 500 2.5}
+set extracted_case [slurp [file join $cases sizing_extracted.spice]]
+set pulse_stack {sky130_fd_pr__nfet_01v8 cmp {p vgnd}}
 
-test capture-2 {rows in the reverse order give the same result} -body {
-    capture_margin [lreverse $rows] 1.6 3.0 $sweep
-} -result {1.5 200 500 2.5}
+# DEVICES IN PLACE
+test resize-1 {a width change scales ad and as and adds twice the change to pd and ps} -body {
+    set line [line_of [resize $extracted_case $keeper w 0.84] X11]
+    list [field $line w] [field $line ad] [field $line as] [field $line pd] [field $line ps] [field $line l]
+} -result {0.84 0.2352 0.1134 2.24 1.53 1}
 
-test capture-3 {a rise just under 80% of VDD is no capture} -body {
-    set edge [list [row 1.0 0.1 0.0 100] [row 1.5 1.279 0.0 200] [row 2.0 1.6 0.0 300] [row 3.0 1.6 0.0 500]]
-    lindex [capture_margin $edge 1.6 3.0 $sweep] 0
-} -result 2.0
+test resize-2 {a narrower width shrinks the areas and perimeters} -body {
+    set line [line_of [resize $extracted_case $delay_nfet w 0.21] X5]
+    list [field $line w] [field $line ad] [field $line as] [field $line pd] [field $line ps]
+} -result {0.21 0.0588 0.02835 0.98 0.27}
 
-test capture-4 {a rise just over 80% of VDD captures} -body {
-    set edge [list [row 1.0 0.1 0.0 100] [row 1.5 1.281 0.0 200] [row 2.0 1.6 0.0 300] [row 3.0 1.6 0.0 500]]
-    lindex [capture_margin $edge 1.6 3.0 $sweep] 0
-} -result 1.5
+test resize-3 {a length change leaves the width, areas and perimeters} -body {
+    set line [line_of [resize $extracted_case $delay_nfet l 3.5] X5]
+    list [field $line l] [field $line w] [field $line ad] [field $line as] [field $line pd] [field $line ps]
+} -result {3.5 0.42 0.1176 0.0567 1.4 0.69}
 
-test capture-5 {a fall that stays just over 20% of VDD is no capture} -body {
-    set edge [list [row 1.0 0.1 0.0 100] [row 1.5 1.6 0.321 200] [row 2.0 1.6 0.0 300] [row 3.0 1.6 0.0 500]]
-    lindex [capture_margin $edge 1.6 3.0 $sweep] 0
-} -result 2.0
+test resize-4 {only the matching device changes} -body {
+    set text [resize $extracted_case $delay_nfet l 3.5]
+    set changed {}
+    foreach old [split $extracted_case \n] new [split $text \n] {
+        if {$old ne $new} { lappend changed [lindex $old 0] }
+    }
+    set changed
+} -result X5
 
-test capture-6 {capture at the shortest swept length fails} -body {
-    capture_margin [list [row 1.0 1.6 0.0 100] [row 3.0 1.6 0.0 500]] 1.6 3.0 $sweep
-} -returnCodes error -match glob -result {captures at the shortest length*}
+test resize-5 {a device that is not in the netlist fails} -body {
+    resize $extracted_case {sky130_fd_pr__nfet_01v8 q {vgnd z}} l 1.0
+} -returnCodes error -result {no sky130_fd_pr__nfet_01v8 with gate q between vgnd and z}
 
-test capture-7 {no capture at the design length fails} -body {
-    capture_margin [list [row 1.0 0.1 0.0 100] [row 3.0 0.1 0.0 500]] 1.6 3.0 $sweep
-} -returnCodes error -result {no capture at the design length}
+test resize-6 {the right nets on the wrong model fail} -body {
+    resize $extracted_case {sky130_fd_pr__nfet_01v8 z {cmp vpwr}} l 1.0
+} -returnCodes error -match glob -result {no sky130_fd_pr__nfet_01v8 with gate z*}
 
-test capture-8 {a sweep without the design length fails} -body {
-    capture_margin [list [row 1.0 0.1 0.0 100] [row 2.0 1.6 0.0 300]] 1.6 3.0 $sweep
-} -returnCodes error -result {the sweep has no row at the design length}
+test resize-7 {two fingers where one device is expected fail and are named} -body {
+    resize $extracted_case $pulse_stack w 1.0
+} -returnCodes error -result {expected one sky130_fd_pr__nfet_01v8 with gate cmp between p and vgnd, found X6 X25}
 
-test capture-9 {a row with a missing figure fails} -body {
-    capture_margin [list [dict create length 3.0 q_rise 1.6]] 1.6 3.0 $sweep
-} -returnCodes error -match glob -result {row without q_fall*}
+test resize-8 {both fingers change when all are asked for} -body {
+    set text [resize $extracted_case $pulse_stack w 1.0 all]
+    list [field [line_of $text X6] w] [field [line_of $text X25] w] [field [line_of $text X25] ad]
+} -result {1.0 1.0 0.135}
+
+test resize-9 {drain and source are matched in either order} -body {
+    set swapped [string map {{X5 z__label4xt1 cmp__label3xt5 VGND__label13xt7} {X5 VGND__label13xt7 cmp__label3xt5 z__label4xt1}} $extracted_case]
+    field [line_of [resize $swapped $delay_nfet l 2.5] X5] l
+} -result 2.5
+
+test resize-10 {schematic names in capitals without a suffix also match} -body {
+    set line "XMNZ Z CMP VGND VNB sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 m=1"
+    resize $line $delay_nfet l 2.5
+} -result {XMNZ Z CMP VGND VNB sky130_fd_pr__nfet_01v8 L=2.5 W=0.42 nf=1 m=1}
+
+test resize-11 {a width that is not a number fails} -body {
+    resize $extracted_case $keeper w wide
+} -returnCodes error -result {bad w 'wide'}
+
+test device-1 {design lengths are read from the netlist} -body {
+    list [device_value $extracted_case $delay_nfet l] [device_value $extracted_case $keeper l]
+} -result {3 1}
+
+test device-2 {reading one value from two fingers fails} -body {
+    device_value $extracted_case $pulse_stack w
+} -returnCodes error -match glob -result {expected one * found X6 X25}
+
+# NGSPICE OUTPUT
+test parse-1 {result rows are read} -body {
+    parse_rows deck "x\nrow length=1.5 q_rise=1.6 q_fall=1e-9 width_ps=212.5\n"
+} -result {{length 1.5 q_rise 1.6 q_fall 1e-9 width_ps 212.5}}
+
+test parse-2 {a failed measure leaves an empty value and fails} -body {
+    parse_rows deck "row length=1.5 q_rise=1.6 width_ps=\n"
+} -returnCodes error -match glob -result {deck.sp: unparsed value 'width_ps='*}
+
+test parse-3 {a log without rows fails} -body {
+    parse_rows deck "ngspice stopped\n"
+} -returnCodes error -result {deck.sp printed no result rows}
+
+# MARGIN ROWS
+set margin_log [slurp [file join $cases sizing_margin.out]]
+set no_capture "row data=1.60 slew=1e-11 margin=0
+row data=0 slew=1e-11 generated_ps=689.3 narrowest_ps=518.3 sink_ua=5.2 margin=1.33
+row data=1.60 slew=1.5e-9 generated_ps=740.7 narrowest_ps=616.8 sink_ua=3.4 margin=1.2
+row data=0 slew=1.5e-9 generated_ps=749.4 narrowest_ps=608.2 sink_ua=3.7 margin=1.23
+"
+
+test margin-1 {the four rows of a real run are read} -body {
+    set rows [margin_rows deck $margin_log]
+    list [llength $rows] [edge [lindex $rows 0]] [edge [lindex $rows 1]] [format %.2f [least_margin $rows]]
+} -result {4 rise fall 1.20}
+
+test margin-2 {a garbled row fails} -body {
+    margin_rows deck [string map [list "margin=1.2\n" "margin=1..2\n"] $no_capture]
+} -returnCodes error -match glob -result {deck.sp: unparsed value 'margin=1..2'*}
+
+test margin-3 {a row without its narrowest width fails} -body {
+    margin_rows deck [string map {{narrowest_ps=616.8 } {}} $no_capture]
+} -returnCodes error -match glob -result {deck.sp: row without narrowest_ps*}
+
+test margin-4 {a row without the margin fails} -body {
+    margin_rows deck [string map {{ margin=1.23} {}} $no_capture]
+} -returnCodes error -match glob -result {deck.sp: row without margin*}
+
+test margin-5 {an empty log fails} -body {
+    margin_rows deck ""
+} -returnCodes error -result {deck.sp printed no result rows}
+
+test margin-6 {no capture is read as margin 0 and is the least} -body {
+    set rows [margin_rows deck $no_capture]
+    list [dict get [lindex $rows 0] margin] [least_margin $rows]
+} -result {0 0}
+
+test margin-7 {a missing case fails} -body {
+    margin_rows deck [join [lrange [split $no_capture \n] 0 2] \n]
+} -returnCodes error -match glob -result {deck.sp: expected four rows*got 3}
+
+test margin-8 {a case printed twice fails} -body {
+    set lines [split $no_capture \n]
+    margin_rows deck [join [list {*}[lrange $lines 0 2] [lindex $lines 2]] \n]
+} -returnCodes error -match glob -result {deck.sp: expected four rows*}
+
+test margin-9 {an error line and no rows from a failed bound fails} -body {
+    margin_rows deck "margin error: still captures with a sink of 4E-05 A (data 1.6, slew 1e-11)\n"
+} -returnCodes error -result {deck.sp printed no result rows}
+
+# FIGURES
+test least-1 {least of unequal values in both orders} -body {
+    list [least {1.31 1.2 1.56}] [least {1.56 1.2 1.31}]
+} -result {1.2 1.2}
+
+test least-2 {least margin over rows in both orders} -body {
+    set rows [margin_rows deck $no_capture]
+    set rows [lrange $rows 1 end]
+    list [least_margin $rows] [least_margin [lreverse $rows]]
+} -result {1.2 1.2}
+
+test least-3 {no values fails} -body {
+    least {}
+} -returnCodes error -result {no values}
+
+proc rounded {values} {
+    lmap value $values { format %.6f $value }
+}
+
+test statistics-1 {mean, sample deviation and mean less three deviations} -body {
+    list [rounded [statistics {1.2 1.4 1.3 1.1}]] [rounded [statistics {1.1 1.3 1.4 1.2}]]
+} -result {{1.250000 0.129099 0.862702} {1.250000 0.129099 0.862702}}
+
+test statistics-2 {two unequal samples in both orders} -body {
+    list [rounded [statistics {2.0 1.0}]] [rounded [statistics {1.0 2.0}]]
+} -result {{1.500000 0.707107 -0.621320} {1.500000 0.707107 -0.621320}}
+
+test statistics-3 {equal samples have no deviation} -body {
+    rounded [statistics {1.3 1.3 1.3}]
+} -result {1.300000 0.000000 1.300000}
+
+test statistics-4 {one sample fails} -body {
+    statistics {1.3}
+} -returnCodes error -result {a standard deviation needs two samples, got 1}
+
+test verdict-1 {nominal margin just either side of 1.5} -body {
+    list [verdict 1.5001 1.5] [verdict 1.4999 1.5] [verdict 1.5 1.5]
+} -result {met below met}
+
+test verdict-2 {mean less three deviations just either side of 1.0} -body {
+    list [verdict 1.0001 1.0] [verdict 0.9999 1.0] [verdict 1.0 1.0]
+} -result {met below met}
+
+# CORNERS AND RUNS
+test corner-1 {a known corner gives process, supply and temperature} -body {
+    corner fs_n40C_1v60
+} -result {fs 1.60 -40}
+
+test corner-2 {an unknown corner fails} -body {
+    corner fs_n40C_1v80
+} -returnCodes error -result {unknown corner fs_n40C_1v80}
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] deflux_sizing_test_[pid]]
+file delete -force $scratch
+
+test deck-1 {every run has its own folder with one ngspice thread} -setup {
+    set saved $out
+    set out $scratch
+} -body {
+    set name [deck [file join $root study sizing margin.sp] margin_test fs_n40C_1v60 cell.spice {@STEPS@ 9 @STEP@ 10p}]
+    list $name [slurp $scratch/margin_test/.spiceinit] [file exists $scratch/margin_test/margin_test.sp]
+} -cleanup {
+    set out $saved
+} -result [list margin_test "set num_threads=1\n" 1]
+
+test deck-2 {a field left without a value fails} -setup {
+    set saved $out
+    set out $scratch
+} -body {
+    deck [file join $root study sizing margin.sp] margin_test fs_n40C_1v60 cell.spice {@STEPS@ 9}
+} -cleanup {
+    set out $saved
+} -returnCodes error -match glob -result {*margin.sp: no value for @STEP@}
+
+test deck-3 {a seed turns on mismatch} -setup {
+    set saved $out
+    set out $scratch
+} -body {
+    deck [file join $root study sizing margin.sp] margin_seed fs_n40C_1v60 cell.spice {@STEPS@ 9 @STEP@ 10p} 7
+    set text [slurp $scratch/margin_seed/margin_seed.sp]
+    list [regexp {\n\.option seed=7\n} $text] [regexp {MC_MM_SWITCH=1} [slurp $scratch/models/fs_mismatch.spice]]
+} -cleanup {
+    set out $saved
+} -result {1 1}
+
+test jobs-1 {STUDY_JOBS sets the job count} -setup {
+    set saved [array get env STUDY_JOBS]
+    set env(STUDY_JOBS) 3
+} -body {
+    job_count
+} -cleanup {
+    unset -nocomplain env(STUDY_JOBS)
+    array set env $saved
+} -result 3
+
+test jobs-2 {a job count that is not a positive integer fails} -setup {
+    set saved [array get env STUDY_JOBS]
+    set env(STUDY_JOBS) 0
+} -body {
+    job_count
+} -cleanup {
+    unset -nocomplain env(STUDY_JOBS)
+    array set env $saved
+} -returnCodes error -result {STUDY_JOBS must be a positive integer, not '0'}
+
+test jobs-3 {without STUDY_JOBS every core is used} -setup {
+    set saved [array get env STUDY_JOBS]
+    unset -nocomplain env(STUDY_JOBS)
+} -body {
+    expr {[job_count] == [exec nproc]}
+} -cleanup {
+    array set env $saved
+} -result 1
+
+proc toy_run {name control} {
+    global scratch
+    file mkdir $scratch/$name
+    spit $scratch/$name/.spiceinit "set num_threads=1\n"
+    spit $scratch/$name/$name.sp "* $name\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n$control\n.endc\n.end\n"
+    return $name
+}
+
+test run-1 {a crash, a garbled row and a silent run each fail the study} -setup {
+    set saved $out
+    set out $scratch
+    set runs {}
+    dict set runs [toy_run run_good {echo "row volts=1"}] parse_rows
+    dict set runs [toy_run run_crash "echo \"row volts=1\"\nquit 1"] parse_rows
+    dict set runs [toy_run run_garbled {echo "row volts=$&nothing"}] parse_rows
+    dict set runs [toy_run run_silent {echo "done"}] parse_rows
+    set jobs [array get env STUDY_JOBS]
+    set env(STUDY_JOBS) 2
+} -body {
+    catch {run_all $runs} message
+    list [lindex [split $message \n] 0] [regexp {ngspice failed on run_crash.sp} $message] \
+        [regexp {run_garbled.sp: unparsed value 'volts='} $message] \
+        [regexp {run_silent.sp printed no result rows} $message] [regexp {run_good} $message]
+} -cleanup {
+    set out $saved
+    unset -nocomplain env(STUDY_JOBS)
+    array set env $jobs
+} -result {{3 of 4 runs failed:} 1 1 1 0}
+
+test run-2 {good runs give their rows} -setup {
+    set saved $out
+    set out $scratch
+    set runs {}
+    dict set runs [toy_run run_one {echo "row volts=1"}] parse_rows
+    dict set runs [toy_run run_two {echo "row volts=2 amps=0.002"}] parse_rows
+} -body {
+    set results [run_all $runs]
+    list [dict get $results run_one] [dict get $results run_two] [file exists $scratch/run_two/run_two.log]
+} -cleanup {
+    set out $saved
+} -result {{{volts 1}} {{volts 2 amps 0.002}} 1}
 
 # WORST SAMPLE
 set samples [list {qi_min 1.59 q_max 0.002} {qi_min 1.31 q_max 0.001}]
@@ -74,36 +322,5 @@ test extreme-5 {an unknown sense fails} -body {
     extreme $samples qi_min worst
 } -returnCodes error -result {unknown sense worst}
 
-# NGSPICE OUTPUT
-test parse-1 {result rows are read} -body {
-    parse_rows deck "x\nrow length=1.5 q_rise=1.6 q_fall=1e-9 width_ps=212.5\n"
-} -result {{length 1.5 q_rise 1.6 q_fall 1e-9 width_ps 212.5}}
-
-test parse-2 {a failed measure leaves an empty value and fails} -body {
-    parse_rows deck "row length=1.5 q_rise=1.6 width_ps=\n"
-} -returnCodes error -match glob -result {deck.sp: unparsed value 'width_ps='*}
-
-test parse-3 {a log without rows fails} -body {
-    parse_rows deck "ngspice stopped\n"
-} -returnCodes error -result {deck.sp printed no result rows}
-
-# PARAMETRISED NETLIST
-set netlist ".subckt c Z CMP VGND VPWR VNB VPB
-XMNZ Z CMP VGND VNB sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 m=1
-XMK CMP Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=1 W=0.42 nf=1 m=1
-.ends"
-
-test netlist-1 {delay nfet and keeper become parameters} -body {
-    set text [parametrise $netlist]
-    list [regexp {XMNZ .* L=\{ldelay\} W=0.42} $text] [regexp {XMK .* L=\{lkeep\} W=\{wkeep\}} $text]
-} -result {1 1}
-
-test netlist-2 {a netlist without the delay nfet fails} -body {
-    parametrise [string map {CMP CLK} $netlist]
-} -returnCodes error -match glob -result {expected one delay device*}
-
-test netlist-3 {a netlist with two keepers fails} -body {
-    parametrise "$netlist\nXMK2 VPWR Z CMP VPB sky130_fd_pr__pfet_01v8_hvt L=1 W=0.42"
-} -returnCodes error -match glob -result {expected one keeper device*}
-
+file delete -force $scratch
 cleanupTests

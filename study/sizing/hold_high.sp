@@ -1,8 +1,10 @@
 * cgdfxtn_1 CMP held high with the clock stopped high and D equal to Q
 .include @MODELS@
 .include @CELL@
-.param vdd=@VDD@ ldelay=@LDELAY@ lkeep=1.0 wkeep=0.42 slew=@SLEW@
+.param vdd=@VDD@
 .temp @TEMP@
+* KLU solves the extracted RC network about twice as fast as Sparse, with the same results.
+.option klu
 
 Vdd VPWR 0 {vdd}
 Vss VGND 0 0
@@ -13,13 +15,9 @@ Cload Q 0 5f
 .ic v(Xdut.QI)={vdd} v(Xdut.QIB)=0 v(Xdut.CMP)={vdd} v(Xdut.Z)=0
 
 .control
-foreach width @WIDTHS@
-  alterparam wkeep = $width
-  reset
-  tran 1n 100u
-  meas tran cmp_min min v(xdut.cmp) from=2n to=100u
-  meas tran q_end find v(q) at=100u
-  echo "row wkeep=$width cmp_min=$&cmp_min q_end=$&q_end"
-end
+tran 1n 100u
+meas tran cmp_min min v(xdut.cmp) from=2n to=100u
+meas tran q_end find v(q) at=100u
+echo "row cmp_min=$&cmp_min q_end=$&q_end"
 .endc
 .end

@@ -1,9 +1,11 @@
 * cgdfxtn_1 false write on a slow rising CLK_N edge with D differing from Q
 .include @MODELS@
 .include @CELL@
-.param vdd=@VDD@ ldelay=@LDELAY@ lkeep=1.0 wkeep=0.42 slew=0.01n
+.param vdd=@VDD@ slew=0.01n
 .param ramp={slew/0.6}
 .temp @TEMP@
+* KLU solves the extracted RC network about twice as fast as Sparse, with the same results.
+.option klu
 
 Vdd VPWR 0 {vdd}
 Vss VGND 0 0

@@ -1,27 +1,36 @@
 #!/usr/bin/env tclsh
-# Sizing study of deflux_hd__cgdfxtn_1 on its schematic netlist.
+# Sizing study of deflux_hd__cgdfxtn_1 on its extracted netlist.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set cell deflux_hd__cgdfxtn_1
-set schematic build/spice/$cell.spice
 set extracted [file normalize build/extracted/$cell.spice]
 set out [file normalize build/study]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]/sky130A
 set models_dir $pdk/libs.tech/combined/continuous
 
-# name process vdd temp
+# name, then process, vdd and temperature
 set corners {
-    tt_025C_1v80 tt 1.80 25
-    ss_100C_1v60 ss 1.60 100
-    ss_n40C_1v60 ss 1.60 -40
-    fs_100C_1v60 fs 1.60 100
-    fs_n40C_1v60 fs 1.60 -40
-    ff_n40C_1v95 ff 1.95 -40
-    sf_100C_1v60 sf 1.60 100
-    sf_n40C_1v60 sf 1.60 -40
+    tt_025C_1v80 {tt 1.80 25}
+    ss_100C_1v60 {ss 1.60 100}
+    ss_n40C_1v60 {ss 1.60 -40}
+    fs_100C_1v60 {fs 1.60 100}
+    fs_n40C_1v60 {fs 1.60 -40}
+    ff_n40C_1v95 {ff 1.95 -40}
+    sf_100C_1v60 {sf 1.60 100}
+    sf_n40C_1v60 {sf 1.60 -40}
 }
-set lengths {0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.8 2.0 2.2 2.5 3.0}
+
+# model, gate net and diffusion nets, by base name
+set delay_nfet {sky130_fd_pr__nfet_01v8 cmp {vgnd z}}
+set keeper {sky130_fd_pr__pfet_01v8_hvt z {cmp vpwr}}
+
+set pulse_corners {ss_100C_1v60 ss_n40C_1v60 fs_100C_1v60 fs_n40C_1v60}
+set margin_limit 1.5
+set sigma_limit 1.0
+set pulse_samples 10
+set margin_step 10p
+set bisection_steps 9
 
 proc fail {message} {
     if {![info exists ::sizing_main]} { error $message }
@@ -42,73 +51,142 @@ proc spit {path text} {
     close $handle
 }
 
-# PARAMETRISED NETLIST
-# The delay nfet and the keeper are found by their nets, so the study follows
-# the schematic whatever xschem names the instances.
-proc parametrise {text} {
-    set found {delay 0 keeper 0}
-    set lines {}
-    foreach line [split $text \n] {
+proc corner {name} {
+    if {![dict exists $::corners $name]} { error "unknown corner $name" }
+    return [dict get $::corners $name]
+}
+
+# DEVICES IN PLACE
+# Extracted nets carry a suffix after a double underscore (z__label4xt1), and
+# ngspice ignores case, so nets are compared by their lower-case base name.
+proc base_net {net} {
+    regsub {__.*} $net {} base
+    return [string tolower $base]
+}
+
+proc describe {device} {
+    lassign $device model gate ends
+    return "$model with gate $gate between [join [lsort [string tolower $ends]] { and }]"
+}
+
+proc find_devices {lines device} {
+    lassign $device model gate ends
+    set ends [lsort [string tolower $ends]]
+    set found {}
+    set index 0
+    foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
-        if {[string match {X*} [lindex $fields 0]] && [llength $fields] >= 6} {
-            lassign $fields name drain gate source bulk model
-            set ends [lsort [list $drain $source]]
-            if {$model eq "sky130_fd_pr__nfet_01v8" && $gate eq "CMP" && $ends eq {VGND Z}} {
-                regexp {\mL=(\S+)} $line -> ::design_length
-                regsub {\mL=\S+} $line {L={ldelay}} line
-                dict incr found delay
-            }
-            if {$model eq "sky130_fd_pr__pfet_01v8_hvt" && $gate eq "Z" && $ends eq {CMP VPWR}} {
-                regsub {\mL=\S+} $line {L={lkeep}} line
-                regsub {\mW=\S+} $line {W={wkeep}} line
-                dict incr found keeper
+        if {[string match -nocase {X*} [lindex $fields 0]] && [llength $fields] >= 6} {
+            lassign $fields name drain gate_net source
+            if {[string equal -nocase [lindex $fields 5] $model]
+                    && [base_net $gate_net] eq [string tolower $gate]
+                    && [lsort [list [base_net $drain] [base_net $source]]] eq $ends} {
+                lappend found $index $name
             }
         }
-        lappend lines $line
+        incr index
     }
-    dict for {device count} $found {
-        if {$count != 1} { fail "expected one $device device in the netlist, found $count" }
+    if {![llength $found]} { error "no [describe $device]" }
+    return $found
+}
+
+proc device_field {line key} {
+    if {![regexp -nocase "\\s$key=(\\S+)" $line -> value]} { return "" }
+    return $value
+}
+
+proc set_field {line key value} {
+    regsub -nocase "(\\s$key=)\\S+" $line "\\1$value" line
+    return $line
+}
+
+proc resize_line {line parameter value} {
+    if {$parameter eq "l"} {
+        if {[device_field $line l] eq ""} { error "no length in: $line" }
+        return [set_field $line l $value]
+    }
+    set width [device_field $line w]
+    if {![string is double -strict $width] || $width <= 0} {
+        error "no width in: $line"
+    }
+    set ratio [expr {double($value) / $width}]
+    set change [expr {$value - $width}]
+    foreach key {ad as} {
+        set area [device_field $line $key]
+        if {$area ne ""} {
+            set line [set_field $line $key [format %.6g [expr {$area * $ratio}]]]
+        }
+    }
+    foreach key {pd ps} {
+        set perimeter [device_field $line $key]
+        if {$perimeter ne ""} {
+            set line [set_field $line $key [format %.6g [expr {$perimeter + 2 * $change}]]]
+        }
+    }
+    return [set_field $line w $value]
+}
+
+# A device drawn with two fingers is two devices in the extraction, so every
+# match is resized only when the caller asks for all of them.
+proc resize {text device parameter value {count one}} {
+    if {$parameter ni {w l}} { error "unknown parameter $parameter" }
+    if {$count ni {one all}} { error "unknown count $count" }
+    if {![string is double -strict $value] || $value <= 0} { error "bad $parameter '$value'" }
+    set lines [split $text \n]
+    set found [find_devices $lines $device]
+    if {$count eq "one" && [llength $found] > 2} {
+        error "expected one [describe $device], found [dict values $found]"
+    }
+    dict for {index name} $found {
+        lset lines $index [resize_line [lindex $lines $index] $parameter $value]
     }
     return [join $lines \n]
 }
 
+proc device_value {text device parameter} {
+    set lines [split $text \n]
+    set found [find_devices $lines $device]
+    if {[llength $found] > 2} {
+        error "expected one [describe $device], found [dict values $found]"
+    }
+    set value [device_field [lindex $lines [lindex $found 0]] $parameter]
+    if {![string is double -strict $value]} { error "[lindex $found 1] has no $parameter" }
+    return $value
+}
+
 proc models_file {process {mismatch 0}} {
     global models_dir out
-    set path $out/models_$process[expr {$mismatch ? "_mismatch" : ""}].spice
+    file mkdir $out/models
+    set path $out/models/$process[expr {$mismatch ? "_mismatch" : ""}].spice
     set text ".param MC_MM_SWITCH=$mismatch\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
     append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
     foreach file [list parameters_fet_$process parameters_res_nom parameters_cap_nom models_global models_fet] {
         append text ".include $models_dir/$file.spice\n"
     }
     spit $path $text
-    return [file normalize $path]
+    return $path
 }
 
-# CAPTURE MARGIN
-# A row captures when both data edges reach 80% of their swing. The narrowest
-# capturing pulse is taken at the shortest capturing length, whatever the row order.
-proc capture_margin {rows vdd design_length lengths} {
-    set first ""
-    set design ""
-    foreach row $rows {
-        foreach key {length q_rise q_fall width_ps} {
-            if {![dict exists $row $key]} { error "row without $key: $row" }
-        }
-        set captured [expr {[dict get $row q_rise] > 0.8 * $vdd && [dict get $row q_fall] < 0.2 * $vdd}]
-        if {$captured && ($first eq "" || [dict get $row length] < [dict get $first length])} {
-            set first $row
-        }
-        if {[dict get $row length] == $design_length} {
-            if {!$captured} { error "no capture at the design length" }
-            set design $row
-        }
-    }
-    if {$design eq ""} { error "the sweep has no row at the design length" }
-    if {[dict get $first length] <= [tcl::mathfunc::min {*}$lengths]} {
-        error "captures at the shortest length of the sweep, so the narrowest pulse is not found"
-    }
-    set margin [expr {double([dict get $design width_ps]) / [dict get $first width_ps]}]
-    return [list [dict get $first length] [dict get $first width_ps] [dict get $design width_ps] $margin]
+# FIGURES
+proc least {values} {
+    if {![llength $values]} { error "no values" }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc statistics {values} {
+    set count [llength $values]
+    if {$count < 2} { error "a standard deviation needs two samples, got $count" }
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [list $mean $sigma [expr {$mean - 3 * $sigma}]]
+}
+
+proc verdict {value limit} {
+    return [expr {$value >= $limit ? "met" : "below"}]
 }
 
 # WORST SAMPLE
@@ -126,75 +204,155 @@ proc extreme {rows key sense} {
     return $best
 }
 
-# RUNS
-# A seed turns on device mismatch, one sample for each ngspice process.
-proc deck {template corner_name slew values {seed ""} {netlist ""}} {
-    global corners out
-    set index [lsearch -exact $corners $corner_name]
-    lassign [lrange $corners $index+1 $index+3] process vdd temp
-    set name [file rootname [file tail $template]]_${corner_name}_$slew
-    set models [models_file $process 0]
-    if {$netlist eq ""} {
-        set netlist [file normalize $out/cell.spice]
-    } else {
-        append name _extracted
-    }
-    if {$seed ne ""} {
-        append name _seed$seed
-        set models [models_file $process 1]
-    }
-    set text [string map [list @MODELS@ $models @CELL@ $netlist \
-        @LDELAY@ $::design_length @VDD@ $vdd @HALF@ [expr {$vdd / 2.0}] @TEMP@ $temp @SLEW@ $slew @LENGTHS@ $values @WIDTHS@ $values] [slurp $template]]
-    if {$seed ne ""} {
-        set text [regsub {\n} $text "\n.option seed=$seed\n"]
-    }
-    spit $out/$name.sp $text
-    return $name
-}
-
-proc run_all {names} {
-    global out
-    set cores [exec nproc]
-    set pending $names
-    set running {}
-    set results {}
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $pending] && [llength $running] < $cores} {
-            set name [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            # ngspice writes model warnings (bsim4v5.out) into its working folder
-            set pipe [open [list |sh -c {cd "$0" && exec ngspice -b "$1"} $out $name.sp 2>@1]]
-            dict set running $name $pipe
-        }
-        set name [lindex [dict keys $running] 0]
-        set pipe [dict get $running $name]
-        set log [read $pipe]
-        if {[catch {close $pipe} message]} {
-            spit $out/$name.log $log
-            fail "ngspice failed on $name.sp: $message"
-        }
-        spit $out/$name.log $log
-        dict unset running $name
-        dict set results $name [parse_rows $name $log]
-    }
-    return $results
-}
-
+# NGSPICE OUTPUT
 proc parse_rows {name log} {
     set rows {}
     foreach line [split $log \n] {
         if {![string match "row *" $line]} continue
         set row {}
-        foreach pair [lrange $line 1 end] {
+        foreach pair [lrange [split [string trim $line]] 1 end] {
             if {![regexp {^(\w+)=(\S+)$} $pair -> key value] || ![string is double -strict $value]} {
-                fail "$name.sp: unparsed value '$pair' in: $line"
+                error "$name.sp: unparsed value '$pair' in: $line"
             }
             dict set row $key $value
         }
         lappend rows $row
     }
-    if {![llength $rows]} { fail "$name.sp printed no result rows" }
+    if {![llength $rows]} { error "$name.sp printed no result rows" }
     return $rows
+}
+
+# A run that does not capture with the sink off prints margin 0 and no widths.
+proc margin_rows {name log} {
+    set rows [parse_rows $name $log]
+    set cases {}
+    foreach row $rows {
+        foreach key {data slew margin} {
+            if {![dict exists $row $key]} { error "$name.sp: row without $key: $row" }
+        }
+        set margin [dict get $row margin]
+        if {$margin < 0} { error "$name.sp: negative margin in: $row" }
+        if {$margin > 0} {
+            foreach key {generated_ps narrowest_ps} {
+                if {![dict exists $row $key]} { error "$name.sp: row without $key: $row" }
+            }
+        }
+        lappend cases [list [dict get $row data] [dict get $row slew]]
+    }
+    if {[llength $rows] != 4 || [llength [lsort -unique $cases]] != 4} {
+        error "$name.sp: expected four rows, both data edges at both slews, got [llength $rows]"
+    }
+    return $rows
+}
+
+proc edge {row} {
+    return [expr {[dict get $row data] > 0 ? "rise" : "fall"}]
+}
+
+proc least_margin {rows} {
+    set margins {}
+    foreach row $rows { lappend margins [dict get $row margin] }
+    return [least $margins]
+}
+
+# RUNS
+# Every run has its own folder, because ngspice reads .spiceinit from its
+# working folder and writes model warnings (bsim4v5.out) there.
+proc deck {template name corner_name cell fields {seed ""}} {
+    global out
+    lassign [corner $corner_name] process vdd temp
+    set models [models_file $process [expr {$seed ne ""}]]
+    set text [string map [list @MODELS@ $models @CELL@ $cell @VDD@ $vdd \
+        @HALF@ [expr {$vdd / 2.0}] @TEMP@ $temp {*}$fields] [slurp $template]]
+    if {$seed ne ""} {
+        set text [regsub {\n} $text "\n.option seed=$seed\n"]
+    }
+    if {[regexp {@[A-Z]+@} $text field]} { error "$template: no value for $field" }
+    set folder $out/$name
+    file delete -force $folder
+    file mkdir $folder
+    spit $folder/.spiceinit "set num_threads=1\n"
+    spit $folder/$name.sp $text
+    return $name
+}
+
+proc variant {name text} {
+    file mkdir $::out/netlists
+    set path $::out/netlists/$name.spice
+    spit $path $text
+    return $path
+}
+
+proc add {name parser} {
+    dict set ::runs $name $parser
+}
+
+proc job_count {} {
+    global env
+    if {![info exists env(STUDY_JOBS)]} { return [exec nproc] }
+    if {![string is integer -strict $env(STUDY_JOBS)] || $env(STUDY_JOBS) < 1} {
+        error "STUDY_JOBS must be a positive integer, not '$env(STUDY_JOBS)'"
+    }
+    return $env(STUDY_JOBS)
+}
+
+proc start_run {name} {
+    global out running logs started
+    set started($name) [clock milliseconds]
+    set pipe [open [list |sh -c {cd "$0" && exec ngspice -b "$1"} $out/$name $name.sp 2>@1]]
+    fconfigure $pipe -blocking 0
+    dict set running $name $pipe
+    dict set logs $name ""
+    fileevent $pipe readable [list collect_run $name]
+}
+
+proc collect_run {name} {
+    global out running logs failures results parsers started times
+    set pipe [dict get $running $name]
+    dict append logs $name [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set log [dict get $logs $name]
+    spit $out/$name/$name.log $log
+    dict unset running $name
+    dict set times $name [expr {([clock milliseconds] - $started($name)) / 1000.0}]
+    if {[catch {close $pipe} message]} {
+        lappend failures "ngspice failed on $name.sp: $message"
+    } elseif {[catch {[dict get $parsers $name] $name $log} rows]} {
+        lappend failures $rows
+    } else {
+        dict set results $name $rows
+    }
+    set ::run_done 1
+}
+
+# parsers: run name to the procedure that reads its log
+proc run_all {runs} {
+    global out running logs failures results parsers times
+    set parsers $runs
+    set pending [dict keys $runs]
+    set running {}
+    set logs {}
+    set failures {}
+    set results {}
+    set times {}
+    if {[catch {job_count} jobs]} { fail $jobs }
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $jobs} {
+            start_run [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+        }
+        vwait ::run_done
+    }
+    set text ""
+    dict for {name seconds} $times {
+        append text [format "%-44s %8.1f\n" $name $seconds]
+    }
+    spit $out/run_times.txt $text
+    if {[llength $failures]} {
+        fail "[llength $failures] of [dict size $runs] runs failed:\n[join $failures \n]"
+    }
+    return $results
 }
 
 # STUDY
@@ -202,121 +360,199 @@ proc parse_rows {name log} {
 if {[info exists ::sizing_test]} return
 set ::sizing_main 1
 
-file mkdir $out
-if {![file exists $schematic]} { fail "$schematic is missing, run make netlist" }
 if {![file exists $extracted]} { fail "$extracted is missing, run make extract" }
-spit $out/cell.spice [parametrise [slurp $schematic]]
-if {![string is double -strict $design_length]} { fail "delay nfet length '$design_length' is not a number" }
-if {[lsearch -real $lengths $design_length] < 0} {
-    set lengths [lsort -real [linsert $lengths end $design_length]]
+file mkdir $out
+set netlist [slurp $extracted]
+if {[catch {
+    set design_length [device_value $netlist $delay_nfet l]
+    set keeper_length [device_value $netlist $keeper l]
+} message]} {
+    fail "$extracted: $message"
 }
 
-set capture_corners {tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60 fs_100C_1v60 fs_n40C_1v60}
-set names {}
-foreach corner $capture_corners {
-    foreach slew {0.01n 1.5n} {
-        lappend names [deck study/sizing/capture.sp $corner $slew $lengths]
+set cell_file [variant extracted $netlist]
+set runs {}
+
+# pulse margin, nominal and mismatch
+foreach corner $pulse_corners {
+    set fields [list @STEPS@ $bisection_steps @STEP@ $margin_step]
+    add [deck study/sizing/margin.sp margin_$corner $corner $cell_file $fields] margin_rows
+    for {set seed 1} {$seed <= $pulse_samples} {incr seed} {
+        add [deck study/sizing/margin.sp margin_${corner}_seed$seed $corner $cell_file $fields $seed] margin_rows
     }
 }
-foreach corner {fs_100C_1v60 fs_n40C_1v60 ss_100C_1v60} {
-    lappend names [deck study/sizing/keeper.sp $corner 0.01n {0.75 1.0 2.0}]
+add [deck study/sizing/margin.sp margin_fs_n40C_1v60_step5p fs_n40C_1v60 $cell_file \
+    [list @STEPS@ $bisection_steps @STEP@ 5p]] margin_rows
+
+# delay length in place
+set delay_lengths {}
+foreach change {-0.5 -0.25 0 0.25 0.5} {
+    lappend delay_lengths [format %.6g [expr {$design_length + $change}]]
 }
-foreach corner {fs_100C_1v60 ss_100C_1v60 tt_025C_1v80} {
-    lappend names [deck study/sizing/hold_high.sp $corner 0.01n {0.42}]
+foreach length $delay_lengths {
+    if {$length == $design_length} continue
+    set path [variant delay_l$length [resize $netlist $delay_nfet l $length]]
+    add [deck study/sizing/margin.sp margin_fs_n40C_1v60_delay_l$length fs_n40C_1v60 $path \
+        [list @STEPS@ $bisection_steps @STEP@ $margin_step]] margin_rows
 }
-foreach corner {ff_n40C_1v95 sf_100C_1v60 sf_n40C_1v60 fs_100C_1v60 tt_025C_1v80} {
-    lappend names [deck study/sizing/rising_edge.sp $corner 0.01n {}]
+
+# keeper length in place
+set keeper_lengths [lsort -real -unique [list 0.75 [format %.6g $keeper_length] 2]]
+set keeper_corners {fs_100C_1v60 fs_n40C_1v60 ss_100C_1v60}
+foreach length $keeper_lengths {
+    set path $cell_file
+    if {$length != $keeper_length} {
+        set path [variant keeper_l$length [resize $netlist $keeper l $length]]
+    }
+    foreach corner $keeper_corners {
+        add [deck study/sizing/keeper.sp keeper_${corner}_l$length $corner $path {@SLEW@ 0.01n}] parse_rows
+    }
 }
+
+set hold_corners {fs_100C_1v60 ss_100C_1v60 tt_025C_1v80}
+foreach corner $hold_corners {
+    add [deck study/sizing/hold_high.sp hold_high_$corner $corner $cell_file {}] parse_rows
+}
+
 set parked_corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 fs_100C_1v60}
 foreach corner $parked_corners {
-    lappend names [deck study/sizing/parked_high.sp $corner 0.01n {}]
-    lappend names [deck study/sizing/parked_high.sp $corner 0.01n {} "" $extracted]
+    add [deck study/sizing/parked_high.sp parked_high_$corner $corner $cell_file {}] parse_rows
+}
+
+set rising_corners {ff_n40C_1v95 sf_100C_1v60 sf_n40C_1v60 fs_100C_1v60 tt_025C_1v80}
+foreach corner $rising_corners {
+    add [deck study/sizing/rising_edge.sp rising_edge_$corner $corner $cell_file {}] parse_rows
 }
 set mismatch_corners {ff_n40C_1v95 sf_100C_1v60 sf_n40C_1v60}
-set samples 30
+set rising_samples 30
 foreach corner $mismatch_corners {
-    for {set seed 1} {$seed <= $samples} {incr seed} {
-        lappend names [deck study/sizing/rising_edge.sp $corner 0.01n {} $seed]
+    for {set seed 1} {$seed <= $rising_samples} {incr seed} {
+        add [deck study/sizing/rising_edge.sp rising_edge_${corner}_seed$seed $corner $cell_file {} $seed] parse_rows
     }
 }
-foreach corner $capture_corners {
-    foreach slew {0.01n 1.5n} {
-        lappend names [deck study/sizing/capture.sp $corner $slew $design_length "" $extracted]
-    }
-}
-lappend names [deck study/sizing/delay_current.sp tt_025C_1v80 0.01n {}]
-set results [run_all $names]
+
+add [deck study/sizing/delay_current.sp delay_current tt_025C_1v80 $cell_file [list @LDELAY@ $design_length]] parse_rows
+
+set results [run_all $runs]
 
 # REPORT
+proc slew_ns {row} {
+    return [format %.2f [expr {[dict get $row slew] * 1e9}]]
+}
+
+proc margin_line {label row} {
+    if {[dict get $row margin] == 0} {
+        return [format "%-14s %6s %-5s %12s %12s %7s\n" $label [slew_ns $row] [edge $row] - - "0 (no capture)"]
+    }
+    return [format "%-14s %6s %-5s %12.0f %12.0f %7.2f\n" $label [slew_ns $row] [edge $row] \
+        [dict get $row generated_ps] [dict get $row narrowest_ps] [dict get $row margin]]
+}
+
 set report ""
-append report "CAPTURE AND PULSE WIDTH (delay nfet L = $design_length um)\n"
-append report [format "%-14s %-6s %8s %10s %10s %7s\n" corner slew min_L min_ps design_ps margin]
-foreach corner $capture_corners {
-    foreach slew {0.01n 1.5n} {
-        set vdd [lindex $corners [lsearch -exact $corners $corner]+2]
-        if {[catch {capture_margin [dict get $results capture_${corner}_$slew] $vdd $design_length $lengths} result]} {
-            fail "$corner $slew: $result"
+append report "PULSE MARGIN, NOMINAL (extracted netlist, delay nfet L = $design_length um, sink on Z bisected in $bisection_steps steps, $margin_step maximum time step)\n"
+append report [format "%-14s %6s %-5s %12s %12s %7s\n" corner slew_ns edge generated_ps narrowest_ps margin]
+foreach corner $pulse_corners {
+    foreach row [dict get $results margin_$corner] {
+        append report [margin_line $corner $row]
+    }
+}
+append report "\nLEAST NOMINAL MARGIN PER CORNER, OVER BOTH DATA EDGES AND SLEWS (extracted netlist, limit $margin_limit)\n"
+append report [format "%-14s %7s %s\n" corner margin verdict]
+foreach corner $pulse_corners {
+    set margin [least_margin [dict get $results margin_$corner]]
+    append report [format "%-14s %7.3f %s\n" $corner $margin [verdict $margin $margin_limit]]
+}
+
+append report "\nPULSE MARGIN UNDER MISMATCH, $pulse_samples SAMPLES, LEAST OF EACH SAMPLE OVER BOTH DATA EDGES AND SLEWS (extracted netlist, limit $sigma_limit on mean - 3 sigma)\n"
+append report [format "%-14s %7s %7s %13s %-7s %7s\n" corner mean sigma mean-3sigma verdict least]
+foreach corner $pulse_corners {
+    set margins {}
+    for {set seed 1} {$seed <= $pulse_samples} {incr seed} {
+        lappend margins [least_margin [dict get $results margin_${corner}_seed$seed]]
+    }
+    lassign [statistics $margins] mean sigma low
+    append report [format "%-14s %7.3f %7.3f %13.3f %-7s %7.3f\n" $corner $mean $sigma $low [verdict $low $sigma_limit] [least $margins]]
+}
+
+append report "\nDELAY NFET LENGTH AGAINST PULSE MARGIN, fs_n40C_1v60, NOMINAL (extracted netlist, delay nfet L varied in place)\n"
+append report [format "%6s %10s %10s %10s %10s %7s %-7s %13s\n" L_um 0.01_rise 0.01_fall 1.50_rise 1.50_fall least verdict widest_gen_ps]
+foreach length $delay_lengths {
+    set name margin_fs_n40C_1v60_delay_l$length
+    if {$length == $design_length} { set name margin_fs_n40C_1v60 }
+    set rows [dict get $results $name]
+    set cells {}
+    set widths {}
+    foreach slew {1e-11 1.5e-9} {
+        foreach data {1 0} {
+            foreach row $rows {
+                if {[dict get $row slew] == $slew && ([dict get $row data] > 0) == $data} {
+                    lappend cells [format %.2f [dict get $row margin]]
+                    if {[dict exists $row generated_ps]} { lappend widths [dict get $row generated_ps] }
+                }
+            }
         }
-        lassign $result length narrowest design margin
-        append report [format "%-14s %-6s %8.2f %10.0f %10.0f %7.2f\n" $corner $slew $length $narrowest $design $margin]
     }
+    set margin [least_margin $rows]
+    set widest [expr {[llength $widths] ? [format %.0f [tcl::mathfunc::max {*}$widths]] : "-"}]
+    append report [format "%6s %10s %10s %10s %10s %7.3f %-7s %13s\n" $length {*}$cells $margin [verdict $margin $margin_limit] $widest]
 }
 
-append report "\nEXTRACTED LAYOUT AT THE DESIGN LENGTH\n"
-append report [format "%-14s %-6s %8s %8s %10s\n" corner slew q_rise q_fall width_ps]
-foreach corner $capture_corners {
-    foreach slew {0.01n 1.5n} {
-        set row [lindex [dict get $results capture_${corner}_${slew}_extracted] 0]
-        append report [format "%-14s %-6s %8.3f %8.3f %10.0f\n" $corner $slew \
-            [dict get $row q_rise] [dict get $row q_fall] [dict get $row width_ps]]
+append report "\nPULSE MARGIN AGAINST TIME STEP, fs_n40C_1v60, NOMINAL (extracted netlist)\n"
+append report [format "%6s %-5s %16s %16s %10s %10s\n" slew_ns edge generated_10p_ps generated_5p_ps margin_10p margin_5p]
+foreach row [dict get $results margin_fs_n40C_1v60] fine [dict get $results margin_fs_n40C_1v60_step5p] {
+    if {[dict get $row margin] == 0 || [dict get $fine margin] == 0} {
+        append report [format "%6s %-5s %16s %16s %10.2f %10.2f\n" [slew_ns $row] [edge $row] - - [dict get $row margin] [dict get $fine margin]]
+        continue
     }
+    append report [format "%6s %-5s %16.1f %16.1f %10.3f %10.3f\n" [slew_ns $row] [edge $row] \
+        [dict get $row generated_ps] [dict get $fine generated_ps] [dict get $row margin] [dict get $fine margin]]
 }
 
-append report "\nKEEPER LENGTH AGAINST ARMING TIME (CLK_N rise to Z rise, D differs from Q)\n"
+append report "\nKEEPER LENGTH AGAINST ARMING TIME, CLK_N RISE TO Z RISE WITH D DIFFERING FROM Q (extracted netlist, keeper L varied in place)\n"
 append report [format "%-14s %6s %8s %8s\n" corner lkeep arm_ps cmp_end]
-foreach corner {fs_100C_1v60 fs_n40C_1v60 ss_100C_1v60} {
-    foreach row [dict get $results keeper_${corner}_0.01n] {
-        append report [format "%-14s %6.2f %8.0f %8.3f\n" $corner [dict get $row lkeep] [dict get $row arm_ps] [dict get $row cmp_end]]
+foreach corner $keeper_corners {
+    foreach length $keeper_lengths {
+        set row [lindex [dict get $results keeper_${corner}_l$length] 0]
+        append report [format "%-14s %6.2f %8.0f %8.3f\n" $corner $length [dict get $row arm_ps] [dict get $row cmp_end]]
     }
 }
 
-append report "\nCMP HELD WITH THE CLOCK STOPPED HIGH FOR 100 us, D EQUAL TO Q\n"
+append report "\nCMP HELD WITH THE CLOCK STOPPED HIGH FOR 100 us, D EQUAL TO Q (extracted netlist)\n"
 append report [format "%-14s %8s %8s\n" corner cmp_min q_end]
-foreach corner {fs_100C_1v60 ss_100C_1v60 tt_025C_1v80} {
-    foreach row [dict get $results hold_high_${corner}_0.01n] {
-        append report [format "%-14s %8.3f %8.3f\n" $corner [dict get $row cmp_min] [dict get $row q_end]]
-    }
+foreach corner $hold_corners {
+    set row [lindex [dict get $results hold_high_$corner] 0]
+    append report [format "%-14s %8.3f %8.3f\n" $corner [dict get $row cmp_min] [dict get $row q_end]]
 }
 
-append report "\nCLOCK PARKED HIGH, D EQUAL TO Q, CMP LEFT AT VDD/3 (10 us to 20 us)\n"
-append report [format "%-14s %-10s %8s %8s %10s\n" corner netlist cmp_end q_end supply_na]
+append report "\nCLOCK PARKED HIGH, D EQUAL TO Q, CMP LEFT AT VDD/3, 10 us TO 20 us (extracted netlist)\n"
+append report [format "%-14s %8s %8s %10s\n" corner cmp_end q_end supply_na]
 foreach corner $parked_corners {
-    foreach {netlist suffix} {schematic "" extracted _extracted} {
-        set row [lindex [dict get $results parked_high_${corner}_0.01n$suffix] 0]
-        append report [format "%-14s %-10s %8.3f %8.3f %10.2f\n" $corner $netlist [dict get $row cmp_end] [dict get $row q_end] [dict get $row supply_na]]
+    set row [lindex [dict get $results parked_high_$corner] 0]
+    append report [format "%-14s %8.3f %8.3f %10.2f\n" $corner [dict get $row cmp_end] [dict get $row q_end] [dict get $row supply_na]]
+}
+
+append report "\nRISING CLK_N EDGE WITH D DIFFERING FROM Q, QI MUST STAY HIGH (extracted netlist)\n"
+append report [format "%-14s %6s %8s %8s\n" corner slew_ns qi_min q_max]
+foreach corner $rising_corners {
+    foreach row [dict get $results rising_edge_$corner] {
+        append report [format "%-14s %6s %8.3f %8.3f\n" $corner [slew_ns $row] [dict get $row qi_min] [dict get $row q_max]]
     }
 }
 
-append report "\nRISING CLK_N EDGE WITH D DIFFERING FROM Q (QI must stay high)\n"
-append report [format "%-14s %6s %8s %8s\n" corner slew qi_min q_max]
-foreach corner {ff_n40C_1v95 sf_100C_1v60 sf_n40C_1v60 fs_100C_1v60 tt_025C_1v80} {
-    foreach row [dict get $results rising_edge_${corner}_0.01n] {
-        append report [format "%-14s %6.2f %8.3f %8.3f\n" $corner [expr {[dict get $row slew] * 1e9}] [dict get $row qi_min] [dict get $row q_max]]
-    }
-}
-
-append report "\nRISING CLK_N EDGE UNDER MISMATCH, $samples SAMPLES, WORST OVER THE THREE SLEWS\n"
+append report "\nRISING CLK_N EDGE UNDER MISMATCH, $rising_samples SAMPLES, WORST OVER THE THREE SLEWS (extracted netlist)\n"
 append report [format "%-14s %8s %8s\n" corner qi_min q_max]
 foreach corner $mismatch_corners {
     set rows {}
-    for {set seed 1} {$seed <= $samples} {incr seed} {
-        lappend rows {*}[dict get $results rising_edge_${corner}_0.01n_seed$seed]
+    for {set seed 1} {$seed <= $rising_samples} {incr seed} {
+        lappend rows {*}[dict get $results rising_edge_${corner}_seed$seed]
     }
     append report [format "%-14s %8.3f %8.3f\n" $corner [extreme $rows qi_min lowest] [extreme $rows q_max highest]]
 }
 
-append report "\nDELAY NFET (W 0.42 um, L $design_length um) MEAN CURRENT, DRAIN FROM VDD TO VDD/2, tt_025C_1v80\n"
-append report [format "%.1f uA\n" [dict get [lindex [dict get $results delay_current_tt_025C_1v80_0.01n] 0] current_ua]]
+append report "\nDELAY NFET MEAN CURRENT, DRAIN FROM VDD TO VDD/2, tt_025C_1v80 (single device, W 0.42 um, L $design_length um from the extracted netlist)\n"
+append report [format "%.1f uA\n" [dict get [lindex [dict get $results delay_current] 0] current_ua]]
+
+append report "\n[dict size $runs] ngspice processes\n"
 
 spit $out/sizing.txt $report
 puts -nonewline $report
