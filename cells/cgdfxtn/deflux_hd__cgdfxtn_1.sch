@@ -97,13 +97,13 @@ N 1980 30 1980 70 {lab=WS}
 N 1740 70 1980 70 {lab=WS}
 N 1740 70 1740 110 {lab=WS}
 N 1980 70 2040 70 {lab=WS}
-N 1700 140 1680 140 {lab=Z}
+N 1700 140 1680 140 {lab=CMP}
 N 1740 140 1800 140 {lab=VNB}
 N 1740 170 1740 210 {lab=P}
 N 1740 210 1740 250 {lab=P}
 N 1740 210 1800 210 {lab=P}
 N 1740 310 1740 330 {lab=VGND}
-N 1700 280 1680 280 {lab=CMP}
+N 1700 280 1680 280 {lab=Z}
 N 1740 280 1800 280 {lab=VNB}
 N 2340 -30 2340 -50 {lab=VPWR}
 N 2340 0 2400 0 {lab=VPB}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 400 140 0 1 {name=p20 lab=VNB}
 C {lab_pin.sym} 400 70 0 1 {name=p21 lab=DI}
 C {lab_pin.sym} 240 70 0 0 {name=p22 lab=DB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 0 0 0 {name=MPPRE
-W=0.64
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -373,7 +373,7 @@ C {lab_pin.sym} 1440 140 0 1 {name=p57 lab=VPB}
 C {lab_pin.sym} 1440 210 0 1 {name=p58 lab=Z}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 280 0 0 {name=MNZ
 W=0.42
-L=3
+L=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -389,7 +389,7 @@ C {lab_pin.sym} 1380 330 0 1 {name=p60 lab=VGND}
 C {lab_pin.sym} 1440 280 0 1 {name=p61 lab=VNB}
 C {lab_pin.sym} 1280 140 0 0 {name=p62 lab=CMP}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=MN1
-W=0.65
+W=0.73
 L=0.15
 nf=1
 mult=1
@@ -406,7 +406,7 @@ C {lab_pin.sym} 1740 -50 0 1 {name=p64 lab=QI}
 C {lab_pin.sym} 1680 0 0 0 {name=p65 lab=DI}
 C {lab_pin.sym} 1800 0 0 1 {name=p66 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 0 0 0 {name=MN2
-W=0.65
+W=0.73
 L=0.15
 nf=1
 mult=1
@@ -423,8 +423,8 @@ C {lab_pin.sym} 1980 -50 0 1 {name=p68 lab=QIB}
 C {lab_pin.sym} 1920 0 0 0 {name=p69 lab=DB}
 C {lab_pin.sym} 2040 0 0 1 {name=p70 lab=VNB}
 C {lab_pin.sym} 2040 70 0 1 {name=p71 lab=WS}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 140 0 0 {name=MN4
-W=1.3
+C {sky130_fd_pr/nfet_01v8.sym} 1720 140 0 0 {name=MN3
+W=1.46
 L=0.15
 nf=2
 mult=1
@@ -437,11 +437,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1680 140 0 0 {name=p73 lab=Z}
+C {lab_pin.sym} 1680 140 0 0 {name=p73 lab=CMP}
 C {lab_pin.sym} 1800 140 0 1 {name=p74 lab=VNB}
 C {lab_pin.sym} 1800 210 0 1 {name=p75 lab=P}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 280 0 0 {name=MN3
-W=1.3
+C {sky130_fd_pr/nfet_01v8.sym} 1720 280 0 0 {name=MN4
+W=1.46
 L=0.15
 nf=2
 mult=1
@@ -455,7 +455,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1740 330 0 1 {name=p77 lab=VGND}
-C {lab_pin.sym} 1680 280 0 0 {name=p78 lab=CMP}
+C {lab_pin.sym} 1680 280 0 0 {name=p78 lab=Z}
 C {lab_pin.sym} 1800 280 0 1 {name=p79 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2320 0 0 0 {name=MPQI
 W=0.42
