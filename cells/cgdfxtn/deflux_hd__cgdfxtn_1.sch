@@ -458,7 +458,7 @@ C {lab_pin.sym} 1740 330 0 1 {name=p77 lab=VGND}
 C {lab_pin.sym} 1680 280 0 0 {name=p78 lab=Z}
 C {lab_pin.sym} 1800 280 0 1 {name=p79 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2320 0 0 0 {name=MPQI
-W=0.42
+W=0.48
 L=0.15
 nf=1
 mult=1

@@ -13,7 +13,8 @@ set Wi2p 0.42                    ;# delay inverter pfet
 set Wi2n 0.42; set Li2n 2.5      ;# delay inverter long nfet
 set W3 0.73;   set W4 0.73       ;# pulse stack, per finger (nf=2)
 set W1 0.73;   set W2 0.73       ;# write pair
-set Wl 0.42                      ;# latch, both sides
+set Wl 0.42                      ;# latch nfets and QIB pull-up
+set Wlq 0.48                     ;# QI pull-up, which sets the Q fall
 set Wop 1.0;   set Won 0.65      ;# output inverter
 
 hd::begin deflux_hd__cgdfxtn_1
@@ -94,7 +95,7 @@ set xk [expr {[P zn,x1] - 0.05 - $L - 0.27 - $Lk - 0.28}]
 hd::chain p $xk [list {c CMP cmpk} [list g Mk $Wk $Lk] {c VPWR vp2} [list g Mi2p $Wi2p $L] {c Z zp}]
 hd::chain p $xdinv [list {c DB dbp} [list g Mdp $Wdp $L] [list c VPWR vp3 len $g3len] [list g Mep $Wep $L] {c DI dip}]
 hd::chain p [- [P Mbn,x1] 0.28] [list \
-    {c QIB qibp} [list g Mbp $Wl $L] {c VPWR vp4 len 0.40} [list g Map $Wl $L] {c QI qip}]
+    {c QIB qibp} [list g Mbp $Wl $L] {c VPWR vp4 len 0.40} [list g Map $Wlq $L] {c QI qip}]
 hd::chain p [- [P Mon,x1] 0.28] [list {c VPWR vp5 full 1} [list g Mop $Wop $L] {c Q qp full 1}]
 
 # Shared gate columns
@@ -193,7 +194,7 @@ riser [P qibl,x] [P qibl,y1] [P qibp,y2]
 riser [P qir,x] [P qir,y1] [P qip,y2]
 # Cross-coupling: QI at T2 onto the QI column, QIB at T4 onto the QIB column
 set xqi [+ [P Mbn,x2] 0.055]
-gate $xqi $T2 [P Mbn,x1] [P Mbn,x2] v
+gate $xqi [- $T2 0.09] [P Mbn,x1] [P Mbn,x2] v
 set xqib [- [P Man,x1] 0.055]
 set yqib [expr {[P Map,y1] - 0.235 - 0.085}]
 gate $xqib $yqib [P Man,x1] [P Man,x2] v
