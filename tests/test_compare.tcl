@@ -64,6 +64,18 @@ test compare-energy-2 {a window without captures fails} -body {
     energy_difference 45.5 45.5 0
 } -returnCodes error -result {no captures in the window}
 
+test compare-energy-3 {method one takes the mean of the windows with D held low and high} -body {
+    list [method_one 1545.5 40.5 50.5 8] [method_one 1545.5 50.5 40.5 8]
+} -result {187.5 187.5}
+
+test compare-energy-4 {a window adds supply, clock and data energy after checking Q} -body {
+    window_energy deck {{q_start 0.002 q_end 0.001 e_supply 120.5 e_clock 30.25 e_data 4.25}} 0 8
+} -result 155.0
+
+test compare-energy-5 {a window that ends on the wrong level fails} -body {
+    window_energy deck {{q_start 1.79 q_end 1.79 e_supply 120.5 e_clock 30.25 e_data 4.25}} 1 1
+} -returnCodes error -result {deck: Q is 1.790 V at the window end, not low}
+
 set windows {{0 50} {1 160} {2 245} {3 360} {4 450}}
 
 test compare-slope-1 {least-squares slope through points off the line} -body {
@@ -169,6 +181,14 @@ test compare-figure-2 {the last row holding a figure gives it} -body {
     figure deck {{tau 7500 ref 542.54} {tau -2000} {ref 542.6 tpass 918.9}} ref
 } -result 542.6
 
+test compare-figure-3 {clock to Q of both edges once Q took each level} -body {
+    clock_to_q_figures deck {{q_settled 0.001 q_risen 1.8 q_end 0.0 tcq_rise 542.54 tcq_fall 740.53}}
+} -result {tcq_rise 542.54 tcq_fall 740.53}
+
+test compare-figure-4 {clock to Q fails when Q missed the rising capture} -body {
+    clock_to_q_figures deck {{q_settled 0.001 q_risen 0.002 q_end 0.0 tcq_rise 542.54 tcq_fall 740.53}}
+} -returnCodes error -result {deck: Q is 0.002 V after the rising capture, not high}
+
 # KIT CLOCK TO Q
 test compare-kit-1 {rise just inside 15% of the kit} -body {
     kit_check [kit 425.1 345.5] [kit 369.7 345.5] 0.15
@@ -255,6 +275,42 @@ test compare-run-3 {a deck field left without a value fails} -body {
     spit $scratch/field.sp "* field\n.include @MODELS@\n.end\n"
     deck field $scratch/field.sp {}
 } -returnCodes error -result {field: no value for @MODELS@}
+
+test compare-step-1 {a variant's decks carry its label and its own netlist} -setup {
+    set cell_table [dict create deflux_hd__cgdfxtn_1 {CLK_N fall}]
+    set instances [dict create deflux_hd__cgdfxtn_1 "Xdut clk d q vpwr 0 vpwr 0 deflux_hd__cgdfxtn_1"]
+    set models_path $scratch/models_tt.spice
+    set netlists [dict create deflux_hd__cgdfxtn_1 $scratch/drawn.spice]
+} -body {
+    set names [list [clock_to_q_deck deflux_hd__cgdfxtn_1 step_write_065 $scratch/write_065.spice] \
+        [energy_deck deflux_hd__cgdfxtn_1 low 0 8 {} step_write_065 $scratch/write_065.spice] \
+        [clock_to_q_deck deflux_hd__cgdfxtn_1]]
+    set includes [lmap name $names {
+        lindex [regexp -inline -line {^\.include (\S+/(?:drawn|write_065)\.spice)$} [slurp $scratch/$name/$name.sp]] 1
+    }]
+    list $names [lmap path $includes { file tail $path }]
+} -cleanup {
+    unset cell_table instances models_path netlists
+} -result {{step_write_065_clock_to_q step_write_065_energy_low cgdfxtn_1_clock_to_q} {write_065.spice write_065.spice drawn.spice}}
+
+test compare-step-2 {every variant applies to the drawn cut of the extraction} -body {
+    set text [slurp tests/cases/sizing_variants.spice]
+    set failed {}
+    foreach {variant description edits} $variants {
+        if {[catch {variant_netlist $text $variant} message]} { lappend failed $message }
+    }
+    set failed
+} -result {}
+
+# SIGNOFF BENCH MODE
+test compare-bench-1 {run as a signoff bench, a missing netlist stops the run before any simulation} -body {
+    set ::env(SIGNOFF_NETLIST) $scratch/bench/nokit_cells.spice
+    set ::env(SIGNOFF_DIR) $scratch/bench
+    file mkdir $scratch/bench
+    set status [catch {exec tclsh study/compare/compare.tcl 2>@1} output]
+    array unset ::env SIGNOFF_*
+    list $status [string match "*nokit_cells.spice is missing*" $output] [file exists $scratch/bench/runs]
+} -result {1 1 0}
 
 file delete -force $scratch
 

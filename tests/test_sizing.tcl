@@ -83,6 +83,138 @@ test device-2 {reading one value from two fingers fails} -body {
     device_value $extracted_case $pulse_stack w
 } -returnCodes error -match glob -result {expected one * found X6 X25}
 
+test resize-12 {an exact count that does not match fails and names the devices} -body {
+    resize $extracted_case $pulse_stack w 1.0 3
+} -returnCodes error -result {expected 3 sky130_fd_pr__nfet_01v8 with gate cmp between p and vgnd, found X6 X25}
+
+test resize-13 {an unknown count fails} -body {
+    resize $extracted_case $pulse_stack w 1.0 both
+} -returnCodes error -result {unknown count both}
+
+# GATE REWRITE
+set upper_stack {sky130_fd_pr__nfet_01v8 z {ws p}}
+
+test regate-1 {both fingers take the new gate and keep their diffusion and sizes} -body {
+    set text [regate $extracted_case $upper_stack cmp 2]
+    list [line_of $text X16] [line_of $text X21]
+} -result {{X16 ws__label5xt2 cmp p__label6xt2 VNB__label15xt15 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15} {X21 p__label6xt3 cmp ws__label5xt3 VNB__label15xt14 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15}}
+
+test regate-2 {only the matching devices change} -body {
+    set text [regate $extracted_case $upper_stack cmp all]
+    set changed {}
+    foreach old [split $extracted_case \n] new [split $text \n] {
+        if {$old ne $new} { lappend changed [lindex $old 0] }
+    }
+    set changed
+} -result {X16 X21}
+
+test regate-3 {a device that is not in the netlist fails} -body {
+    regate $extracted_case {sky130_fd_pr__nfet_01v8 cmp {ws p}} z 2
+} -returnCodes error -result {no sky130_fd_pr__nfet_01v8 with gate cmp between p and ws}
+
+test regate-4 {two fingers where one device is expected fail and are named} -body {
+    regate $extracted_case $upper_stack cmp
+} -returnCodes error -result {expected one sky130_fd_pr__nfet_01v8 with gate z between p and ws, found X16 X21}
+
+test regate-5 {more fingers than the count fail} -body {
+    regate $extracted_case $pulse_stack z 1
+} -returnCodes error -result {expected 1 sky130_fd_pr__nfet_01v8 with gate cmp between p and vgnd, found X6 X25}
+
+test regate-6 {a net the netlist does not have as a bare node fails} -body {
+    regate $extracted_case $upper_stack ws 2
+} -returnCodes error -result {no net ws in the netlist}
+
+test regate-7 {the stack gates swapped both ways give the drawn order} -body {
+    set text [regate $extracted_case $upper_stack cmp 2]
+    set text [regate $text $pulse_stack z 2]
+    lmap name {X16 X21 X6 X25} { lindex [line_of $text $name] 2 }
+} -result {cmp cmp z z}
+
+# VARIANTS
+set variants_case [slurp [file join $cases sizing_variants.spice]]
+
+proc edited_fields {old new} {
+    set keys {}
+    foreach before [regexp -all -inline {\S+} $old] after [regexp -all -inline {\S+} $new] position {name drain gate source body model} {
+        if {$before eq $after} continue
+        if {[regexp {^(\w+)=} $before -> key]} {
+            lappend keys [string tolower $key]
+        } else {
+            lappend keys $position
+        }
+    }
+    return [lsort $keys]
+}
+
+proc variant_changes {text name} {
+    set edited [variant_netlist $text $name]
+    set old_lines [split $text \n]
+    set new_lines [split $edited \n]
+    if {[llength $old_lines] != [llength $new_lines]} { error "line count changed" }
+    set changes {}
+    foreach old $old_lines new $new_lines {
+        if {$old ne $new} { lappend changes [lindex $old 0] [edited_fields $old $new] }
+    }
+    return $changes
+}
+
+test variants-1 {names are unique whole words} -body {
+    set names {}
+    foreach {name description edits} $variants { lappend names $name }
+    list [expr {[llength $names] == [llength [lsort -unique $names]]}] \
+        [lsearch -all -inline -not -regexp $names {^[a-z][a-z0-9_]*$}] [lindex $names 0]
+} -result {1 {} drawn}
+
+test variants-2 {every variant has a one-line description and well formed edits} -body {
+    set problems {}
+    foreach {name description edits} $variants {
+        if {[string trim $description] eq "" || [string first \n $description] >= 0} {
+            lappend problems "$name: description"
+        }
+        foreach edit $edits {
+            lassign $edit kind device value count
+            if {[llength $edit] != 4 || $kind ni $edit_kinds || [llength $device] != 3} {
+                lappend problems "$name: $edit"
+            } elseif {$kind in {w l} && !([string is double -strict $value] && $value > 0)} {
+                lappend problems "$name: $kind $value"
+            } elseif {$count ni {one all} && !([string is integer -strict $count] && $count > 0)} {
+                lappend problems "$name: count $count"
+            }
+        }
+    }
+    set problems
+} -result {}
+
+test variants-3 {each variant changes exactly its own devices and fields} -body {
+    set result {}
+    foreach {name description edits} $variants {
+        lappend result $name [variant_changes $variants_case $name]
+    }
+    set result
+} -result {drawn {} stack_order {X2 gate X3 gate X9 gate X10 gate} stack_065 {X2 {ad as pd ps w} X3 {ad as pd ps w} X9 {ad as pd ps w} X10 {ad as pd ps w}} write_065 {X11 {ad as pd ps w} X18 {ad as pd ps w}} precharge_064 {X16 {ad as pd ps w}} qi_pullup_042 {X23 {ad as pd ps w}}}
+
+test variants-4 {the edited values} -body {
+    set stack [variant_netlist $variants_case stack_order]
+    list [lmap name {X2 X10 X3 X9} { lindex [line_of $stack $name] 2 }] \
+        [field [line_of [variant_netlist $variants_case stack_065] X9] w] \
+        [field [line_of [variant_netlist $variants_case write_065] X18] w] \
+        [field [line_of [variant_netlist $variants_case precharge_064] X16] w] \
+        [field [line_of [variant_netlist $variants_case qi_pullup_042] X23] w]
+} -result {{z z cmp cmp} 0.65 0.65 0.64 0.42}
+
+test variants-5 {the drawn variant is the netlist itself} -body {
+    expr {[variant_netlist $variants_case drawn] eq $variants_case}
+} -result 1
+
+test variants-6 {a variant that no longer matches the netlist names itself} -body {
+    variant_netlist $extracted_case stack_order
+} -returnCodes error -result {variant stack_order: no sky130_fd_pr__nfet_01v8 with gate cmp between p and ws}
+
+test variants-7 {an unknown variant or edit kind fails} -body {
+    list [catch {variant_netlist $variants_case stack_050} one] $one \
+        [catch {edit_netlist $variants_case [list [list m $precharge 2 one]]} two] $two
+} -result {1 {unknown variant stack_050} 1 {unknown edit kind m}}
+
 # NGSPICE OUTPUT
 test parse-1 {result rows are read} -body {
     parse_rows deck "x\nrow length=1.5 q_rise=1.6 q_fall=1e-9 width_ps=212.5\n"

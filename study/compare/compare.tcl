@@ -2,9 +2,18 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
+source [file join $root study variants.tcl]
 set benches [file join $root study compare]
 set out [file normalize build/study/compare]
 set report_path [file normalize build/study/compare.txt]
+
+# Run as a signoff bench, the cell comes from the netlist that signoff
+# simulates and only the figures go to standard output.
+set bench_mode [expr {[info exists env(SIGNOFF_NETLIST)] && [info exists env(SIGNOFF_DIR)]}]
+if {$bench_mode} {
+    set out [file normalize $env(SIGNOFF_DIR)/runs]
+    set report_path [file normalize $env(SIGNOFF_DIR)/compare.txt]
+}
 set config signoff/deflux_hd.toml
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]/sky130A
 set models_dir $pdk/libs.tech/combined/continuous
@@ -192,22 +201,25 @@ proc deck {name template fields} {
     return $name
 }
 
-proc common_fields {cell} {
+# A variant of a cell passes its own netlist and a label that names its runs.
+proc common_fields {cell {netlist ""}} {
     global models_path netlists vdd temp
     lassign [dict get $::cell_table $cell] clock_pin active_edge
-    return [list @MODELS@ $models_path @NETLIST@ [dict get $netlists $cell] @VDD@ $vdd \
+    if {$netlist eq ""} { set netlist [dict get $netlists $cell] }
+    return [list @MODELS@ $models_path @NETLIST@ $netlist @VDD@ $vdd \
         @HALF@ [expr {$vdd / 2.0}] @TEMP@ $temp @CLOCK@ [clock_source $active_edge] \
         @INSTANCE@ [dict get $::instances $cell]]
 }
 
-proc clock_to_q_deck {cell} {
+proc clock_to_q_deck {cell {label ""} {netlist ""}} {
     global benches period step timing_load
     set changes [lead_in 0]
     lappend changes [list [edge 1]+[expr {$period / 4}] 1] [list [edge 2]+[expr {$period / 4}] 0]
     set fields [list @DATA@ [data_source 1 $changes] @LOAD@ ${timing_load}f @STEP@ $step \
         @STOP@ [ns [expr {[edge 3] + $period / 4}]] @SETTLED@ [ns [expr {[edge 1] + 0.2 * $period}]] \
         @RISEN@ [ns [expr {[edge 2] + 0.2 * $period}]] @RISE_EDGE@ [ns [edge 2]] @FALL_EDGE@ [ns [edge 3]]]
-    deck [short $cell]_clock_to_q $benches/clock_to_q.sp [concat [common_fields $cell] $fields]
+    if {$label eq ""} { set label [short $cell] }
+    deck ${label}_clock_to_q $benches/clock_to_q.sp [concat [common_fields $cell $netlist] $fields]
 }
 
 # Setup moves the D edge towards the clock with D then held. Hold clocks in
@@ -236,7 +248,7 @@ proc constraint_deck {cell kind data_edge} {
 
 # D changes in the middle of the inactive phase of every capturing cycle of
 # the window, which starts a quarter period after edge 1.
-proc energy_deck {cell name start cycles capturing} {
+proc energy_deck {cell name start cycles capturing {label ""} {netlist ""}} {
     global benches period step energy_load
     set window [expr {[edge 1] + $period / 4}]
     set changes [lead_in $start]
@@ -247,7 +259,8 @@ proc energy_deck {cell name start cycles capturing} {
     }
     set fields [list @DATA@ [data_source [expr {!$start}] $changes] @LOAD@ ${energy_load}f @STEP@ $step \
         @START@ [ns $window] @STOP@ [ns [expr {$window + $cycles * $period}]]]
-    deck [short $cell]_energy_$name $benches/energy.sp [concat [common_fields $cell] $fields]
+    if {$label eq ""} { set label [short $cell] }
+    deck ${label}_energy_$name $benches/energy.sp [concat [common_fields $cell $netlist] $fields]
 }
 
 # RUNS
@@ -349,6 +362,25 @@ proc check_level {name what value level} {
     }
 }
 
+proc clock_to_q_figures {run rows} {
+    check_level $run "before the rising capture" [figure $run $rows q_settled] 0
+    check_level $run "after the rising capture" [figure $run $rows q_risen] 1
+    check_level $run "after the falling capture" [figure $run $rows q_end] 0
+    return [dict create tcq_rise [figure $run $rows tcq_rise] tcq_fall [figure $run $rows tcq_fall]]
+}
+
+# A window that starts with D high starts with Q high, and every capture
+# toggles Q.
+proc window_energy {run rows start captures} {
+    check_level $run "at the window start" [figure $run $rows q_start] $start
+    check_level $run "at the window end" [figure $run $rows q_end] [expr {($start + $captures) % 2}]
+    set energy 0.0
+    foreach key {e_supply e_clock e_data} {
+        set energy [expr {$energy + [figure $run $rows $key]}]
+    }
+    return $energy
+}
+
 # FIGURES
 proc check_bisection {name row resolution} {
     foreach key {ref pass_ok fail_ok tpass tfail} {
@@ -375,6 +407,10 @@ proc larger {values} {
 proc energy_difference {toggled constant captures} {
     if {$captures <= 0} { error "no captures in the window" }
     return [expr {double($toggled - $constant) / $captures}]
+}
+
+proc method_one {toggled low high captures} {
+    return [energy_difference $toggled [expr {($low + $high) / 2.0}] $captures]
 }
 
 proc least_squares_slope {points} {
@@ -690,6 +726,7 @@ set netlists [dict create]
 foreach cell [dict keys $cell_table] {
     dict set netlists $cell [file normalize build/extracted/$cell.spice]
 }
+if {$bench_mode} { dict set netlists $ours [file normalize $env(SIGNOFF_NETLIST)] }
 if {![file exists [dict get $netlists $ours]]} { fail "[dict get $netlists $ours] is missing, run make all" }
 if {![file exists [dict get $netlists $kit]]} {
     if {[catch {exec signoff extract $config $kit 2>@1} message]} {
@@ -736,6 +773,23 @@ foreach cell [dict keys $cell_table] {
         lappend names [energy_deck $cell captures$captures 0 $slope_cycles $capturing]
     }
 }
+
+# sizing steps, outside signoff only
+set step_windows [dict create toggled [list 0 $toggled] low {0 {}} high {1 {}}]
+if {!$bench_mode} {
+    file mkdir $out/netlists
+    set drawn_text [slurp [dict get $netlists $ours]]
+    foreach {variant description edits} $variants {
+        if {[catch {variant_netlist $drawn_text $variant} text]} { fail "[dict get $netlists $ours]: $text" }
+        set path $out/netlists/$variant.spice
+        spit $path $text
+        lappend names [clock_to_q_deck $ours step_$variant $path]
+        dict for {window setting} $step_windows {
+            lassign $setting start capturing
+            lappend names [energy_deck $ours $window $start $window_cycles $capturing step_$variant $path]
+        }
+    }
+}
 set results [run_all $names]
 
 # FIGURES
@@ -745,12 +799,9 @@ foreach cell [dict keys $cell_table] {
     set name [short $cell]
     if {[catch {
         set run ${name}_clock_to_q
-        set rows [dict get $results $run]
-        check_level $run "before the rising capture" [figure $run $rows q_settled] 0
-        check_level $run "after the rising capture" [figure $run $rows q_risen] 1
-        check_level $run "after the falling capture" [figure $run $rows q_end] 0
-        dict set figures $cell tcq_rise [figure $run $rows tcq_rise]
-        dict set figures $cell tcq_fall [figure $run $rows tcq_fall]
+        dict for {key value} [clock_to_q_figures $run [dict get $results $run]] {
+            dict set figures $cell $key $value
+        }
 
         foreach kind {setup hold} {
             foreach data_edge {rise fall} {
@@ -770,18 +821,11 @@ foreach cell [dict keys $cell_table] {
         }
         dict for {window captures} $windows {
             set run ${name}_energy_$window
-            set rows [dict get $results $run]
-            set start [string match high* $window]
-            check_level $run "at the window start" [figure $run $rows q_start] $start
-            check_level $run "at the window end" [figure $run $rows q_end] [expr {($start + $captures) % 2}]
-            set energy 0.0
-            foreach key {e_supply e_clock e_data} {
-                set energy [expr {$energy + [figure $run $rows $key]}]
-            }
-            dict set figures $cell energy_$window $energy
+            dict set figures $cell energy_$window \
+                [window_energy $run [dict get $results $run] [string match high* $window] $captures]
         }
-        set constant [expr {([dict get $figures $cell energy_low] + [dict get $figures $cell energy_high]) / 2}]
-        dict set figures $cell energy_one [energy_difference [dict get $figures $cell energy_toggled] $constant $window_cycles]
+        dict set figures $cell energy_one [method_one [dict get $figures $cell energy_toggled] \
+            [dict get $figures $cell energy_low] [dict get $figures $cell energy_high] $window_cycles]
         set points [lmap count $slope_captures {list $count [dict get $figures $cell energy_captures$count]}]
         dict set figures $cell energy_two [least_squares_slope $points]
         set extra [expr {$window_cycles - $slope_cycles}]
@@ -791,6 +835,27 @@ foreach cell [dict keys $cell_table] {
             [dict get $figures $cell energy_high_short] $extra]
     } message]} {
         lappend problems $message
+    }
+}
+
+# SIZING STEPS
+set steps [dict create]
+if {!$bench_mode} {
+    foreach {variant description edits} $variants {
+        if {[catch {
+            set run step_${variant}_clock_to_q
+            set step [clock_to_q_figures $run [dict get $results $run]]
+            dict for {window setting} $step_windows {
+                lassign $setting start capturing
+                set run step_${variant}_energy_$window
+                dict set step energy_$window [window_energy $run [dict get $results $run] $start [llength $capturing]]
+            }
+            dict set step energy_one [method_one [dict get $step energy_toggled] [dict get $step energy_low] \
+                [dict get $step energy_high] $window_cycles]
+            dict set steps $variant $step
+        } message]} {
+            lappend problems $message
+        }
     }
 }
 if {[llength $problems]} { fail [join $problems "\n"] }
@@ -948,10 +1013,40 @@ foreach cell [dict keys $cell_table] {
     }
 }
 
+if {[dict size $steps]} {
+    line ""
+    line "SIZING STEPS"
+    line "The extracted netlist of %s as built, with sizes and stack order varied in place." [short $ours]
+    line "Clock to Q is taken with %g fF on Q and energy by method one, as above. Ratios are over %s." \
+        $timing_load [short $kit]
+    line "%-14s %9s %6s %9s %6s %10s  %s" variant tcq_rise ratio tcq_fall ratio energy_fJ description
+    foreach {variant description edits} $variants {
+        set step [dict get $steps $variant]
+        line "%-14s %9.1f %6s %9.1f %6s %10.1f  %s" $variant \
+            [dict get $step tcq_rise] [ratio [dict get $step tcq_rise] [dict get $figures $kit tcq_rise]] \
+            [dict get $step tcq_fall] [ratio [dict get $step tcq_fall] [dict get $figures $kit tcq_fall]] \
+            [dict get $step energy_one] $description
+    }
+}
+
 line ""
 line "%d ngspice runs, %d at a time, %.0f s wall, %.0f s CPU." [llength $names] [job_count] \
     [expr {([clock milliseconds] - $started) / 1000.0}] [cpu_seconds]
 
 spit $report_path $report
-puts -nonewline $report
+if {!$bench_mode} {
+    puts -nonewline $report
+} else {
+    foreach {name value} [list \
+            energy_fj [dict get $figures $ours energy_one] \
+            tcq_rise_ps [dict get $figures $ours tcq_rise] \
+            tcq_fall_ps [dict get $figures $ours tcq_fall] \
+            tcq_rise_ratio [expr {[dict get $figures $ours tcq_rise] / [dict get $figures $kit tcq_rise]}] \
+            tcq_fall_ratio [expr {[dict get $figures $ours tcq_fall] / [dict get $figures $kit tcq_fall]}] \
+            setup_ps [dict get $figures $ours setup] \
+            hold_ps [dict get $figures $ours hold]] {
+        if {![string is double -strict $value]} { fail "figure $name has no value ($value)" }
+        puts [format "%s = %.4g" $name $value]
+    }
+}
 if {[llength $problems]} { fail [join $problems "\n"] }

@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
+source [file join $root study variants.tcl]
 set cell deflux_hd__cgdfxtn_1
 set extracted [file normalize build/extracted/$cell.spice]
 set out [file normalize build/study]
@@ -54,104 +55,6 @@ proc spit {path text} {
 proc corner {name} {
     if {![dict exists $::corners $name]} { error "unknown corner $name" }
     return [dict get $::corners $name]
-}
-
-# DEVICES IN PLACE
-# Extracted nets carry a suffix after a double underscore (z__label4xt1), and
-# ngspice ignores case, so nets are compared by their lower-case base name.
-proc base_net {net} {
-    regsub {__.*} $net {} base
-    return [string tolower $base]
-}
-
-proc describe {device} {
-    lassign $device model gate ends
-    return "$model with gate $gate between [join [lsort [string tolower $ends]] { and }]"
-}
-
-proc find_devices {lines device} {
-    lassign $device model gate ends
-    set ends [lsort [string tolower $ends]]
-    set found {}
-    set index 0
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string match -nocase {X*} [lindex $fields 0]] && [llength $fields] >= 6} {
-            lassign $fields name drain gate_net source
-            if {[string equal -nocase [lindex $fields 5] $model]
-                    && [base_net $gate_net] eq [string tolower $gate]
-                    && [lsort [list [base_net $drain] [base_net $source]]] eq $ends} {
-                lappend found $index $name
-            }
-        }
-        incr index
-    }
-    if {![llength $found]} { error "no [describe $device]" }
-    return $found
-}
-
-proc device_field {line key} {
-    if {![regexp -nocase "\\s$key=(\\S+)" $line -> value]} { return "" }
-    return $value
-}
-
-proc set_field {line key value} {
-    regsub -nocase "(\\s$key=)\\S+" $line "\\1$value" line
-    return $line
-}
-
-proc resize_line {line parameter value} {
-    if {$parameter eq "l"} {
-        if {[device_field $line l] eq ""} { error "no length in: $line" }
-        return [set_field $line l $value]
-    }
-    set width [device_field $line w]
-    if {![string is double -strict $width] || $width <= 0} {
-        error "no width in: $line"
-    }
-    set ratio [expr {double($value) / $width}]
-    set change [expr {$value - $width}]
-    foreach key {ad as} {
-        set area [device_field $line $key]
-        if {$area ne ""} {
-            set line [set_field $line $key [format %.6g [expr {$area * $ratio}]]]
-        }
-    }
-    foreach key {pd ps} {
-        set perimeter [device_field $line $key]
-        if {$perimeter ne ""} {
-            set line [set_field $line $key [format %.6g [expr {$perimeter + 2 * $change}]]]
-        }
-    }
-    return [set_field $line w $value]
-}
-
-# A device drawn with two fingers is two devices in the extraction, so every
-# match is resized only when the caller asks for all of them.
-proc resize {text device parameter value {count one}} {
-    if {$parameter ni {w l}} { error "unknown parameter $parameter" }
-    if {$count ni {one all}} { error "unknown count $count" }
-    if {![string is double -strict $value] || $value <= 0} { error "bad $parameter '$value'" }
-    set lines [split $text \n]
-    set found [find_devices $lines $device]
-    if {$count eq "one" && [llength $found] > 2} {
-        error "expected one [describe $device], found [dict values $found]"
-    }
-    dict for {index name} $found {
-        lset lines $index [resize_line [lindex $lines $index] $parameter $value]
-    }
-    return [join $lines \n]
-}
-
-proc device_value {text device parameter} {
-    set lines [split $text \n]
-    set found [find_devices $lines $device]
-    if {[llength $found] > 2} {
-        error "expected one [describe $device], found [dict values $found]"
-    }
-    set value [device_field [lindex $lines [lindex $found 0]] $parameter]
-    if {![string is double -strict $value]} { error "[lindex $found 1] has no $parameter" }
-    return $value
 }
 
 proc models_file {process {mismatch 0}} {
@@ -396,6 +299,15 @@ foreach length $delay_lengths {
         [list @STEPS@ $bisection_steps @STEP@ $margin_step]] margin_rows
 }
 
+# sizing steps in place
+set steps_corner fs_n40C_1v60
+foreach {name description edits} $variants {
+    if {[catch {edit_netlist $netlist $edits} text]} { fail "$extracted, variant $name: $text" }
+    set path [variant step_$name $text]
+    add [deck study/sizing/margin.sp margin_${steps_corner}_variant_$name $steps_corner $path \
+        [list @STEPS@ $bisection_steps @STEP@ $margin_step]] margin_rows
+}
+
 # keeper length in place
 set keeper_lengths [lsort -real -unique [list 0.75 [format %.6g $keeper_length] 2]]
 set keeper_corners {fs_100C_1v60 fs_n40C_1v60 ss_100C_1v60}
@@ -440,6 +352,29 @@ proc slew_ns {row} {
     return [format %.2f [expr {[dict get $row slew] * 1e9}]]
 }
 
+# rows in the order 0.01 ns rise, 0.01 ns fall, 1.5 ns rise, 1.5 ns fall
+proc case_order {rows} {
+    set ordered {}
+    foreach slew {1e-11 1.5e-9} {
+        foreach data {1 0} {
+            foreach row $rows {
+                if {[dict get $row slew] == $slew && ([dict get $row data] > 0) == $data} {
+                    lappend ordered $row
+                }
+            }
+        }
+    }
+    return $ordered
+}
+
+proc least_row {rows} {
+    set least [lindex $rows 0]
+    foreach row $rows {
+        if {[dict get $row margin] < [dict get $least margin]} { set least $row }
+    }
+    return $least
+}
+
 proc margin_line {label row} {
     if {[dict get $row margin] == 0} {
         return [format "%-14s %6s %-5s %12s %12s %7s\n" $label [slew_ns $row] [edge $row] - - "0 (no capture)"]
@@ -480,21 +415,31 @@ foreach length $delay_lengths {
     set name margin_fs_n40C_1v60_delay_l$length
     if {$length == $design_length} { set name margin_fs_n40C_1v60 }
     set rows [dict get $results $name]
-    set cells {}
+    set cells [lmap row [case_order $rows] { format %.2f [dict get $row margin] }]
     set widths {}
-    foreach slew {1e-11 1.5e-9} {
-        foreach data {1 0} {
-            foreach row $rows {
-                if {[dict get $row slew] == $slew && ([dict get $row data] > 0) == $data} {
-                    lappend cells [format %.2f [dict get $row margin]]
-                    if {[dict exists $row generated_ps]} { lappend widths [dict get $row generated_ps] }
-                }
-            }
-        }
+    foreach row $rows {
+        if {[dict exists $row generated_ps]} { lappend widths [dict get $row generated_ps] }
     }
     set margin [least_margin $rows]
     set widest [expr {[llength $widths] ? [format %.0f [tcl::mathfunc::max {*}$widths]] : "-"}]
     append report [format "%6s %10s %10s %10s %10s %7.3f %-7s %13s\n" $length {*}$cells $margin [verdict $margin $margin_limit] $widest]
+}
+
+append report "\nSIZING STEPS, $steps_corner, NOMINAL (extracted netlist as built, with sizes and stack order varied in place)\n"
+append report [format "%-14s %10s %10s %10s %10s %7s %-7s %-11s %13s\n" variant 0.01_rise 0.01_fall 1.50_rise 1.50_fall \
+    least verdict least_case generated_ps]
+foreach {name description edits} $variants {
+    set rows [dict get $results margin_${steps_corner}_variant_$name]
+    set cells [lmap row [case_order $rows] { format %.2f [dict get $row margin] }]
+    set worst [least_row $rows]
+    set margin [dict get $worst margin]
+    set generated [expr {$margin > 0 ? [format %.0f [dict get $worst generated_ps]] : "-"}]
+    append report [format "%-14s %10s %10s %10s %10s %7.3f %-7s %-11s %13s\n" $name {*}$cells $margin \
+        [verdict $margin $margin_limit] "[slew_ns $worst] [edge $worst]" $generated]
+}
+append report "The generated width is that of the case with the least margin. The variants are:\n"
+foreach {name description edits} $variants {
+    append report [format "  %-14s %s\n" $name $description]
 }
 
 append report "\nPULSE MARGIN AGAINST TIME STEP, fs_n40C_1v60, NOMINAL (extracted netlist)\n"
