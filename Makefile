@@ -39,8 +39,9 @@ build/extracted/%.spice: build/gds/%.gds build/spice/%.spice $(CONFIG)
 views: $(CELLS:%=build/lef/%.lef)
 	cp $^ views/lef/
 
-study: netlist extract
+study: extract
 	tclsh study/sizing/sizing.tcl
+	tclsh study/compare/compare.tcl
 
 unit:
 	tclsh tests/run.tcl

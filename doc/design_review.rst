@@ -84,7 +84,7 @@ A second reading of the plan raised three more cases. Each was run as the shorte
      - On a slow rising CLK_N edge with D different from Q, CMP falls slowly while Z rises, so the pulse stack and the write device may all conduct and flip the latch half a cycle early. The worst case is fast nfets with slow pfets, a corner the plan does not run.
      - high
      - The case did not hold. At nominal the latch node stays within 0.01 V of VDD at ff_n40C_1v95, sf_100C_1v60, sf_n40C_1v60, fs_100C_1v60 and tt_025C_1v80 for clock slews of 0.01, 0.5 and 1.5 ns. With 30 mismatch samples at ff_n40C_1v95, sf_100C_1v60 and sf_n40C_1v60 QI stays within 10 mV of VDD. This holds both for the first version, whose delay inverter had two stacked pfets, and for the present one with a single pfet.
-     - ``make study`` at nominal and under mismatch, on the schematic; a row on the extracted layout is open in signoff/pending
+     - ``make study`` at nominal and under 30 mismatch samples, on the extracted layout (rising CLK_N edge tables)
    * - C3
      - The two latch sides carry different loads and a slow clock edge makes CMP rise slowly, so a margin taken with one data edge and a fast clock can pass while the other case fails.
      - high
@@ -122,3 +122,45 @@ A reviewer who had no part in the design was given the specification, the plan, 
      - open in signoff/pending (the static bench)
 
 The same review ran, without a failure, the rising clock edge with D different from Q (both polarities, slews up to 3 ns, seven corners), D toggling with the clock held at either level (eight corners), the clock stopped high or low for 100 us at 100 C, D glitches of 150 and 400 ps around the falling edge, hold, power-up with the clock at either level, and the latch write at fs and ss under mismatch (20 seeds at each of four corners). It also measured the setup time of the first layout at 1.2 ns at tt_025C_1v80 and 1.4 ns at fs_n40C_1v60, and found no capture within 1.5 ns at ss_100C_1v60. These runs were made before the hold nfet of D1 was added and have not been repeated on the present layout. It did not run coupling from Q into the latch, sf under mismatch on the extracted netlist, or mismatch on D1 and D2.
+
+Review of the second sizing plan
+--------------------------------
+
+After the first layout landed, the changed parts of the plan had one fresh review with short ngspice runs on the extracted netlist of that layout. F1 was rerun from the reviewer's deck before the plan was changed. The repair of deflux_hd__cgdfxtn_1 that followed is described in doc/cgdfxtn_1.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The drawn cell missed the pulse margin. On the extracted netlist at fs_n40C_1v60 with a 1.5 ns clock the narrowest capturing pulse was about 590 ps against 740 ps generated, a margin of about 1.25, while the schematic netlist without junctions had given 1.56.
+     - high
+     - Fixed by the repair. The pulse stack now has its CMP-gated nfet next to WS and its Z-gated nfet next to VGND, both 2 by 0.73 um, the write pair is 0.73 um, the precharge pfet 1.0 um, and the cell was redrawn with short inner wiring. The delay nfet is 2.5 um. The least nominal margin on the extracted layout is now 1.68 at fs_n40C_1v60 with a 1.5 ns clock, and the clock limit stays at 1.5 ns.
+     - ``make study``, first two tables (extracted margin at every pulse corner, both slews and both data edges, nominal and 10 mismatch samples); rows cgdfxtn_1_pulse_margin and cgdfxtn_1_capture once the pulse bench exists
+   * - F2
+     - Weaker latch pull-ups barely help the margin and slow the Q fall, because the pfet on QI is the only pull-up of that path.
+     - medium
+     - The latch pull-ups stay at 0.42 um. The margin was made up on the write path. A wider QI pull-up brings the Q fall closer to its aim but costs margin, so it was not taken (doc/cgdfxtn_1.rst).
+     - the comparison with sky130_fd_sc_hd__dfxtp_1 in ``make study`` and the compare bench's rows
+   * - F3
+     - An energy aim of 120 fJ and a setup aim of 0.5 ns did not follow from the delay nfet, because the energy floor is about 130 fJ and arming waits for Z.
+     - medium
+     - The energy aim is 150 fJ per capture including the D and CLK_N pin charge, held as a goal. Setup is reported without a bound.
+     - goal on spec.cgdfxtn_1_capture_energy; the compare bench
+   * - F4
+     - A node breakdown from the extracted capacitors cannot serve as the second method for the energy, because the extraction holds wiring only and a quarter of the charge is contention.
+     - medium
+     - For the power study, the second method is a branch-charge integration in the same transient. For the energy per capture of the repair, the second method is the slope of energy against the number of captures, held to the difference method within 10%.
+     - the compare bench (slope against difference); the power bench, open in signoff/pending
+   * - F5
+     - With the precharge-cut pfet in series with the clocked precharge, the single-phase flop can leave a node floating, and a keeper that a pfet stack must overpower is weakest at sf.
+     - medium
+     - The single-phase flop takes as many devices as a static netlist with the cut needs, and its ratioed pairs are sized at fs and sf at both temperatures.
+     - row spdfxtp_1_static and the spdfxtp study (open in signoff/pending, spdfxtp_1 not built yet)
+
+None of these fixes relaxed a requirement of the specification.

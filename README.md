@@ -8,7 +8,7 @@ The cells save clock power in blocks whose registers mostly hold their value. Th
 
 | Cell | Function | Clock | State |
 |---|---|---|---|
-| deflux_hd__cgdfxtn_1 | clock-gated pulse-triggered D flop | falling CLK_N | 29 sites, drawn and LVS clean; Liberty and benches open |
+| deflux_hd__cgdfxtn_1 | clock-gated pulse-triggered D flop | falling CLK_N | 29 sites, drawn, DRC and LVS clean; Liberty and benches open |
 
 The other cells of the specification are listed in signoff/pending until they are built.
 
@@ -24,13 +24,15 @@ Add the committed views to the flow beside the kit's own:
 
 In OpenROAD-flow-scripts these go into ADDITIONAL_LEFS, ADDITIONAL_GDS and, once the Liberty files exist, ADDITIONAL_LIBS. Instantiate our flops by name and put deflux_hd__* into DONT_USE_CELLS, because Yosys would otherwise map inferred flops onto them.
 
+The pulse flops hold D for about as long as their pulse lasts, about 0.42 ns at tt_025C_1v80 for deflux_hd__cgdfxtn_1, which is longer than the clock to Q of sky130_fd_sc_hd__dfxtp_1. Paths from a dfxtp_1 straight into one of our D pins need hold buffers.
+
 ## Building and testing
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem schematics, runs the Magic layout scripts (GDS and LEF) and extracts every cell with `signoff extract` |
-| `make test` | builds everything, runs the unit tests (`tests/run.tcl`), the sizing study and then `signoff run signoff/deflux_hd.toml` |
-| `make study` | the sizing study of deflux_hd__cgdfxtn_1 (doc/cgdfxtn_1.rst) |
+| `make test` | builds everything, runs the unit tests (`tests/run.tcl`), the study and then `signoff run signoff/deflux_hd.toml` |
+| `make study` | the sizing study of deflux_hd__cgdfxtn_1 and its comparison with sky130_fd_sc_hd__dfxtp_1 (doc/cgdfxtn_1.rst) |
 | `make views` | copies the built LEF into views/lef after a layout change |
 
 The build needs xschem, Magic, Netgen, ngspice, KLayout and the sky130A PDK under PDK_ROOT (default /opt/pdk). It also needs `signoff`, the sign-off command installed on the project's machines. It judges DRC, abutment, LVS, extraction, LEF, originality, the logic and Liberty checks and the specification's rows, and the library is signed off only when the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run` installs the system packages, runs `make test` with an empty HOME and prints the open items and the run's time.
