@@ -455,4 +455,31 @@ test extreme-5 {an unknown sense fails} -body {
 } -returnCodes error -result {unknown sense worst}
 
 file delete -force $scratch
+# WIRING CAPACITANCE
+set wiring "* cut
+Cw0 z__label4xt1 VGND__label13xn2 1.5e-15
+Cw1 zz__a_1_2 VGND 4e-15
+Cw2 cmp__label3xt5 z__label4xt3 0.25e-15
+X0 z cmp VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2.5"
+
+test wiring-1 {capacitors on either end of the net are summed, other nets with a longer name are not} -body {
+    format %.3f [net_wiring_ff $wiring z]
+} -result 1.750
+
+test wiring-2 {the sum does not depend on the order of the lines} -body {
+    format %.3f [net_wiring_ff [join [lreverse [split $wiring \n]] \n] z]
+} -result 1.750
+
+test wiring-3 {a net with no capacitor fails} -body {
+    net_wiring_ff $wiring qi
+} -returnCodes error -result {no capacitor on net qi}
+
+test wiring-4 {a garbled value fails} -body {
+    net_wiring_ff "Cw0 z__label4xt1 VGND 1.5f" z
+} -returnCodes error -match glob -result {capacitor value '1.5f' is not a number*}
+
+test wiring-5 {a capacitor line with too few fields fails} -body {
+    net_wiring_ff "Cw0 z__label4xt1 VGND" z
+} -returnCodes error -match glob -result {unparsed capacitor line*}
+
 cleanupTests

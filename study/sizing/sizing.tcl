@@ -108,6 +108,27 @@ proc extreme {rows key sense} {
 }
 
 # NGSPICE OUTPUT
+# WIRING CAPACITANCE
+# Sum of the extracted capacitors with one end on the named net, in fF. A net
+# is matched by its base name before the extractor's double underscore.
+proc net_wiring_ff {text net} {
+    set total 0.0
+    set found 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match {C*} [lindex $fields 0]]} continue
+        if {[llength $fields] < 4} { error "unparsed capacitor line: $line" }
+        lassign $fields - a b value
+        if {![string is double -strict $value]} { error "capacitor value '$value' is not a number: $line" }
+        if {[lsearch -exact [lmap node [list $a $b] { regsub {__.*} $node {} }] $net] >= 0} {
+            set total [expr {$total + $value}]
+            incr found
+        }
+    }
+    if {!$found} { error "no capacitor on net $net" }
+    return [expr {$total * 1e15}]
+}
+
 proc parse_rows {name log} {
     set rows {}
     foreach line [split $log \n] {
@@ -343,7 +364,9 @@ foreach corner $mismatch_corners {
     }
 }
 
-add [deck study/sizing/delay_current.sp delay_current tt_025C_1v80 $cell_file [list @LDELAY@ $design_length]] parse_rows
+foreach corner {tt_025C_1v80 fs_n40C_1v60} {
+    add [deck study/sizing/delay_current.sp delay_current_$corner $corner $cell_file [list @LDELAY@ $design_length]] parse_rows
+}
 
 set results [run_all $runs]
 
@@ -494,8 +517,11 @@ foreach corner $mismatch_corners {
     append report [format "%-14s %8.3f %8.3f\n" $corner [extreme $rows qi_min lowest] [extreme $rows q_max highest]]
 }
 
-append report "\nDELAY NFET MEAN CURRENT, DRAIN FROM VDD TO VDD/2, tt_025C_1v80 (single device, W 0.42 um, L $design_length um from the extracted netlist)\n"
-append report [format "%.1f uA\n" [dict get [lindex [dict get $results delay_current] 0] current_ua]]
+append report "\nDELAY NFET MEAN CURRENT, DRAIN FROM VDD TO VDD/2 (single device, W 0.42 um, L $design_length um from the extracted netlist)\n"
+foreach corner {tt_025C_1v80 fs_n40C_1v60} {
+    append report [format "%-14s %.1f uA\n" $corner [dict get [lindex [dict get $results delay_current_$corner] 0] current_ua]]
+}
+append report [format "Wiring capacitance on Z in the extracted netlist: %.2f fF\n" [net_wiring_ff $netlist z]]
 
 append report "\n[dict size $runs] ngspice processes\n"
 
