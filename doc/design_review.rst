@@ -140,12 +140,12 @@ After the first layout landed, the changed parts of the plan had one fresh revie
    * - F1
      - The drawn cell missed the pulse margin. On the extracted netlist at fs_n40C_1v60 with a 1.5 ns clock the narrowest capturing pulse was about 590 ps against 740 ps generated, a margin of about 1.25, while the schematic netlist without junctions had given 1.56.
      - high
-     - Fixed by the repair. The pulse stack now has its CMP-gated nfet next to WS and its Z-gated nfet next to VGND, both 2 by 0.73 um, the write pair is 0.73 um, the precharge pfet 1.0 um, and the cell was redrawn with short inner wiring. The delay nfet is 2.5 um. The least nominal margin on the extracted layout is now 1.68 at fs_n40C_1v60 with a 1.5 ns clock, and the clock limit stays at 1.5 ns.
+     - Fixed by the repair. The pulse stack now has its CMP-gated nfet next to WS and its Z-gated nfet next to VGND, both 2 by 0.73 um, the write pair is 0.73 um, the precharge pfet 1.0 um, and the cell was redrawn with short inner wiring. The delay nfet is 2.5 um. The least nominal margin on the extracted layout is now 1.62 at fs_n40C_1v60 with a 1.5 ns clock, and the clock limit stays at 1.5 ns.
      - ``make study``, first two tables (extracted margin at every pulse corner, both slews and both data edges, nominal and 10 mismatch samples); rows cgdfxtn_1_pulse_margin and cgdfxtn_1_capture once the pulse bench exists
    * - F2
      - Weaker latch pull-ups barely help the margin and slow the Q fall, because the pfet on QI is the only pull-up of that path.
      - medium
-     - The latch pull-ups stay at 0.42 um. The margin was made up on the write path. A wider QI pull-up brings the Q fall closer to its aim but costs margin, so it was not taken (doc/cgdfxtn_1.rst).
+     - No latch pull-up was weakened, and the margin was made up on the write path. The QI pull-up was widened from 0.42 to 0.48 um, which brings the Q fall within 1.5 times dfxtp_1's at a cost of 0.06 in the least margin (sizing steps in doc/cgdfxtn_1.rst).
      - the comparison with sky130_fd_sc_hd__dfxtp_1 in ``make study`` and the compare bench's rows
    * - F3
      - An energy aim of 120 fJ and a setup aim of 0.5 ns did not follow from the delay nfet, because the energy floor is about 130 fJ and arming waits for Z.

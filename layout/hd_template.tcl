@@ -202,20 +202,8 @@ proc hd::pin {name x1 y1 x2 y2 class {use signal}} {
 # A VGND node of the n row or a VPWR node of the p row is strapped to its
 # rail. Returns the right edge of the diffusion. Gates record x1, x2, xc, w,
 # y1 and y2 (the channel); nodes record x, x1, x2, y1 and y2 (the li1 strip)
-# and cy1, cy2 (the contacts). A chain of wide devices may start its n
-# diffusion lower than NBOT (bottom) or its p diffusion higher than PTOP.
-proc hd::chain {type x0 elems {edge ""}} {
-    variable NBOT; variable PTOP
-    if {$edge eq ""} { return [chain_at $type $x0 $elems] }
-    set saved [list $NBOT $PTOP]
-    if {$type eq "n"} { set NBOT $edge } else { set PTOP $edge }
-    set status [catch {chain_at $type $x0 $elems} result]
-    lassign $saved NBOT PTOP
-    if {$status} { error $result }
-    return $result
-}
-
-proc hd::chain_at {type x0 elems} {
+# and cy1, cy2 (the contacts).
+proc hd::chain {type x0 elems} {
     variable NBOT; variable PTOP; variable ENDCAP; variable CG; variable CT
     variable CE; variable CEND; variable CSP; variable POLYSP; variable SDEXT
     variable PDSP; variable pos; variable MIDLO; variable MIDHI

@@ -159,19 +159,19 @@ test compare-parse-1 {result rows are read} -body {
 
 test compare-parse-2 {a garbled value fails} -body {
     parse_rows deck "row tcq_rise=542.54 tcq_fall=740.5.3\n"
-} -returnCodes error -match glob -result {deck: unparsed value 'tcq_fall=740.5.3'*}
+} -returnCodes error -match glob -result {deck.sp: unparsed value 'tcq_fall=740.5.3'*}
 
 test compare-parse-3 {a failed measure leaves an empty value and fails} -body {
     parse_rows deck "row tcq_rise= tcq_fall=740.53\n"
-} -returnCodes error -match glob -result {deck: unparsed value 'tcq_rise='*}
+} -returnCodes error -match glob -result {deck.sp: unparsed value 'tcq_rise='*}
 
 test compare-parse-4 {an ngspice error, even behind progress output, fails} -body {
     parse_rows deck " Reference value :  1.50771e-08Error: &tmid: no such variable.\nrow tcq_fall=740.53\n"
-} -returnCodes error -match glob -result {deck: ngspice reported: Reference value*Error: &tmid*}
+} -returnCodes error -match glob -result {deck.sp: ngspice reported: Reference value*Error: &tmid*}
 
 test compare-parse-5 {an empty log fails} -body {
     parse_rows deck ""
-} -returnCodes error -result {deck printed no result rows}
+} -returnCodes error -result {deck.sp printed no result rows}
 
 test compare-figure-1 {a missing figure fails} -body {
     figure deck {{tcq_rise 542.54}} tcq_fall
@@ -261,15 +261,16 @@ spit $scratch/broken.sp "* broken\nV1 a 0 1\nX1 a 0 no_such_cell\n.control\nop\n
 
 test compare-run-1 {each run has its own folder with one thread} -body {
     deck divider $scratch/divider.sp {}
-    set rows [run_all divider]
+    set rows [run_all {divider parse_rows}]
     list $rows [string trim [slurp $scratch/divider/.spiceinit]] [file exists $scratch/divider/divider.log]
 } -result {{divider {{half 0.5}}} {set num_threads=1} 1}
 
 test compare-run-2 {an ngspice failure fails the study and is listed with the others} -body {
     deck divider $scratch/divider.sp {}
     deck broken $scratch/broken.sp {}
-    run_all {broken divider}
-} -returnCodes error -match glob -result {ngspice failed on broken: *}
+    run_all {broken parse_rows divider parse_rows}
+} -returnCodes error -match glob -result {1 of 2 runs failed:
+ngspice failed on broken.sp: *}
 
 test compare-run-3 {a deck field left without a value fails} -body {
     spit $scratch/field.sp "* field\n.include @MODELS@\n.end\n"

@@ -37,27 +37,16 @@ proc riser {x ya yb} {
     hd::li [expr {$x - 0.085}] [expr {min($ya,$yb)}] [expr {$x + 0.085}] [expr {max($ya,$yb)}]
 }
 
-# Gate contact with the licon centred at (x, y). The poly pad joins the gate
-# between g1 and g2, and the li1 pad reaches along x to both sides (h), to
-# the left (l) or right (r) only, or along y (v).
+# Gate contact centred at (x, y), its li1 pad along x (h) or y (v). The
+# poly pad is widened to reach the gate between g1 and g2.
 proc gate {x y g1 g2 {ldir h}} {
-    hd::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    hd::pc $x $y v $ldir
     hd::poly [expr {min($x - 0.135, $g1)}] [expr {$y - 0.165}] [expr {max($x + 0.135, $g2)}] [expr {$y + 0.165}]
-    switch $ldir {
-        h { hd::li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}] }
-        l { hd::li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
-        r { hd::li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}] }
-        v { hd::li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}] }
-    }
 }
 
-# Run a gate's poly up (or down) from its diffusion to y
-proc stem {name y {type n}} {
-    if {$type eq "n"} {
-        hd::poly [P $name,x1] [P $name,y2] [P $name,x2] $y
-    } else {
-        hd::poly [P $name,x1] $y [P $name,x2] [P $name,y1]
-    }
+# Run a gate's poly up from its n diffusion to y
+proc stem {name y} {
+    hd::poly [P $name,x1] [P $name,y2] [P $name,x2] $y
 }
 
 # DEVICES
@@ -223,8 +212,7 @@ riser [P qn,x] [P qn,y1] [P qp,y2]
 hd::pin Q [expr {min([P qn,x1], $qxt - 0.085)}] [P qn,y1] [expr {max([P qn,x2], $qxt + 0.085)}] [P qp,y2] output
 
 # LONG NETS
-# DB runs at T1 from its bridge to the evaluate-side compare nfet and the
-# write nfet. DI runs at T3 and climbs to met1 over the latch. QI and QIB
+# DB runs at T1 from its bridge to its compare nfet and the write nfet. DI runs at T3 and climbs to met1 over the latch. QI and QIB
 # run back to the compare network at T4 and T5.
 track $T1 [- $xbr 0.085] $xm2
 track $T3 [P din,x1] [+ [P M8,x2] 0.15]

@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
+source [file join $root study runs.tcl]
 source [file join $root study variants.tcl]
 set benches [file join $root study compare]
 set out [file normalize build/study/compare]
@@ -58,19 +59,6 @@ proc fail {message} {
     if {![info exists ::compare_main]} { error $message }
     puts stderr "compare: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 proc short {cell} {
@@ -261,90 +249,6 @@ proc energy_deck {cell name start cycles capturing {label ""} {netlist ""}} {
         @START@ [ns $window] @STOP@ [ns [expr {$window + $cycles * $period}]]]
     if {$label eq ""} { set label [short $cell] }
     deck ${label}_energy_$name $benches/energy.sp [concat [common_fields $cell $netlist] $fields]
-}
-
-# RUNS
-proc job_count {} {
-    global env
-    if {[info exists env(STUDY_JOBS)]} {
-        if {![string is integer -strict $env(STUDY_JOBS)] || $env(STUDY_JOBS) < 1} {
-            fail "STUDY_JOBS must be a positive whole number, not '$env(STUDY_JOBS)'"
-        }
-        return $env(STUDY_JOBS)
-    }
-    return [exec nproc]
-}
-
-proc start_run {name} {
-    global out pipes logs
-    set pipe [open [list |sh -c {cd "$0" && exec ngspice -b "$1"} $out/$name $name.sp 2>@1]]
-    fconfigure $pipe -blocking 0
-    dict set pipes $name $pipe
-    dict set logs $name ""
-    fileevent $pipe readable [list collect_run $name]
-}
-
-proc collect_run {name} {
-    global out pipes logs finished problems
-    set pipe [dict get $pipes $name]
-    dict append logs $name [read $pipe]
-    if {![eof $pipe]} return
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} {
-        lappend problems "ngspice failed on $name: $message"
-    }
-    spit $out/$name/$name.log [dict get $logs $name]
-    dict set finished $name [dict get $logs $name]
-    dict unset pipes $name
-    set ::wake 1
-}
-
-# Every run is waited for, and every failure is listed before the study stops.
-proc run_all {names} {
-    global pipes logs finished problems
-    set pipes [dict create]
-    set logs [dict create]
-    set finished [dict create]
-    set problems {}
-    set jobs [job_count]
-    set pending $names
-    interp bgerror {} [list apply {{message options} { fail "internal error: $message" }}]
-    while {[llength $pending] || [dict size $pipes]} {
-        while {[llength $pending] && [dict size $pipes] < $jobs} {
-            start_run [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-        }
-        vwait ::wake
-    }
-    set results [dict create]
-    foreach name $names {
-        if {[catch {parse_rows $name [dict get $finished $name]} rows]} {
-            lappend problems $rows
-        } else {
-            dict set results $name $rows
-        }
-    }
-    if {[llength $problems]} { fail [join $problems "\n"] }
-    return $results
-}
-
-# NGSPICE OUTPUT
-proc parse_rows {name log} {
-    set rows {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {error:} $line]} { error "$name: ngspice reported: [string trim $line]" }
-        if {![string match "row *" $line]} continue
-        set row {}
-        foreach pair [lrange $line 1 end] {
-            if {![regexp {^(\w+)=(\S+)$} $pair -> key value] || ![string is double -strict $value]} {
-                error "$name: unparsed value '$pair' in: $line"
-            }
-            dict set row $key $value
-        }
-        lappend rows $row
-    }
-    if {![llength $rows]} { error "$name printed no result rows" }
-    return $rows
 }
 
 # The last row that holds the figure gives it.
@@ -790,7 +694,7 @@ if {!$bench_mode} {
         }
     }
 }
-set results [run_all $names]
+set results [run_all [concat {*}[lmap name $names {list $name parse_rows}]]]
 
 # FIGURES
 set figures [dict create]

@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
+source [file join $root study runs.tcl]
 source [file join $root study variants.tcl]
 set cell deflux_hd__cgdfxtn_1
 set extracted [file normalize build/extracted/$cell.spice]
@@ -37,19 +38,6 @@ proc fail {message} {
     if {![info exists ::sizing_main]} { error $message }
     puts stderr "sizing: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 proc corner {name} {
@@ -107,7 +95,6 @@ proc extreme {rows key sense} {
     return $best
 }
 
-# NGSPICE OUTPUT
 # WIRING CAPACITANCE
 # Sum of the extracted capacitors with one end on the named net, in fF. A net
 # is matched by its base name before the extractor's double underscore.
@@ -127,23 +114,6 @@ proc net_wiring_ff {text net} {
     }
     if {!$found} { error "no capacitor on net $net" }
     return [expr {$total * 1e15}]
-}
-
-proc parse_rows {name log} {
-    set rows {}
-    foreach line [split $log \n] {
-        if {![string match "row *" $line]} continue
-        set row {}
-        foreach pair [lrange [split [string trim $line]] 1 end] {
-            if {![regexp {^(\w+)=(\S+)$} $pair -> key value] || ![string is double -strict $value]} {
-                error "$name.sp: unparsed value '$pair' in: $line"
-            }
-            dict set row $key $value
-        }
-        lappend rows $row
-    }
-    if {![llength $rows]} { error "$name.sp printed no result rows" }
-    return $rows
 }
 
 # A run that does not capture with the sink off prints margin 0 and no widths.
@@ -179,7 +149,7 @@ proc least_margin {rows} {
     return [least $margins]
 }
 
-# RUNS
+# DECKS
 # Every run has its own folder, because ngspice reads .spiceinit from its
 # working folder and writes model warnings (bsim4v5.out) there.
 proc deck {template name corner_name cell fields {seed ""}} {
@@ -209,74 +179,6 @@ proc variant {name text} {
 
 proc add {name parser} {
     dict set ::runs $name $parser
-}
-
-proc job_count {} {
-    global env
-    if {![info exists env(STUDY_JOBS)]} { return [exec nproc] }
-    if {![string is integer -strict $env(STUDY_JOBS)] || $env(STUDY_JOBS) < 1} {
-        error "STUDY_JOBS must be a positive integer, not '$env(STUDY_JOBS)'"
-    }
-    return $env(STUDY_JOBS)
-}
-
-proc start_run {name} {
-    global out running logs started
-    set started($name) [clock milliseconds]
-    set pipe [open [list |sh -c {cd "$0" && exec ngspice -b "$1"} $out/$name $name.sp 2>@1]]
-    fconfigure $pipe -blocking 0
-    dict set running $name $pipe
-    dict set logs $name ""
-    fileevent $pipe readable [list collect_run $name]
-}
-
-proc collect_run {name} {
-    global out running logs failures results parsers started times
-    set pipe [dict get $running $name]
-    dict append logs $name [read $pipe]
-    if {![eof $pipe]} return
-    fconfigure $pipe -blocking 1
-    set log [dict get $logs $name]
-    spit $out/$name/$name.log $log
-    dict unset running $name
-    dict set times $name [expr {([clock milliseconds] - $started($name)) / 1000.0}]
-    if {[catch {close $pipe} message]} {
-        lappend failures "ngspice failed on $name.sp: $message"
-    } elseif {[catch {[dict get $parsers $name] $name $log} rows]} {
-        lappend failures $rows
-    } else {
-        dict set results $name $rows
-    }
-    set ::run_done 1
-}
-
-# parsers: run name to the procedure that reads its log
-proc run_all {runs} {
-    global out running logs failures results parsers times
-    set parsers $runs
-    set pending [dict keys $runs]
-    set running {}
-    set logs {}
-    set failures {}
-    set results {}
-    set times {}
-    if {[catch {job_count} jobs]} { fail $jobs }
-    while {[llength $pending] || [dict size $running]} {
-        while {[llength $pending] && [dict size $running] < $jobs} {
-            start_run [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-        }
-        vwait ::run_done
-    }
-    set text ""
-    dict for {name seconds} $times {
-        append text [format "%-44s %8.1f\n" $name $seconds]
-    }
-    spit $out/run_times.txt $text
-    if {[llength $failures]} {
-        fail "[llength $failures] of [dict size $runs] runs failed:\n[join $failures \n]"
-    }
-    return $results
 }
 
 # STUDY
