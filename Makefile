@@ -10,14 +10,18 @@ vpath %.sch $(wildcard cells/*)
 vpath %.sym $(wildcard cells/*)
 vpath %.tcl $(wildcard cells/*)
 
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 fs_100C_1v60
+KIT_CELL := sky130_fd_sc_hd__dfxtp_1
+KIT_CONFIG := signoff/kit_reference.toml
+
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all netlist layout extract views study unit signoff test clean
+.PHONY: all netlist layout extract liberty verilog views study unit signoff kit test clean
 .DELETE_ON_ERROR:
 
-all: netlist layout extract
+all: netlist layout extract liberty verilog kit
 
 netlist: $(NETLISTS)
 layout: $(LAYOUTS)
@@ -35,9 +39,58 @@ build/gds/%.gds build/lef/%.lef: %.tcl layout/hd_template.tcl
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice $(CONFIG)
 	signoff extract $(CONFIG) $*
 
+# CHARACTERISATION
+# One job for each deck, in build/char/CORNER/CELL/DECK. Holds under
+# mismatch come after the nominal hold tables that bracket them.
+CHAR_DECKS := delay setup_rise setup_fall hold_rise hold_fall width_active width_inactive pins leakage
+SIGMA_CORNERS := tt_025C_1v80 ff_n40C_1v95
+SAMPLES := $(shell seq 1 30)
+GUARDED := deflux_hd__cgdfxtn_1
+CHAR_SOURCES := char/char.tcl char/liberty.tcl char/models.tcl char/read_liberty.tcl study/runs.tcl \
+	$(wildcard char/decks/*.sp)
+
+figures = $(foreach corner,$(CORNERS),$(foreach deck,$(CHAR_DECKS),build/char/$(corner)/$(1)/$(deck)/figures.txt))
+corner_figures = $(foreach cell,$(2),$(foreach deck,$(CHAR_DECKS),build/char/$(1)/$(cell)/$(deck)/figures.txt))
+sigma_figures = $(foreach corner,$(SIGMA_CORNERS),$(foreach seed,$(SAMPLES),build/char/$(corner)/$(1)/sigma_$(seed)/figures.txt))
+
+.SECONDEXPANSION:
+build/char/%/figures.txt: $(CHAR_SOURCES) build/extracted/$$(word 2,$$(subst /, ,$$*)).spice
+	tclsh char/char.tcl run $(subst /, ,$*) build/extracted/$(word 2,$(subst /, ,$*)).spice
+
+define sigma_rule
+build/char/$(1)/$(2)/sigma_$(3)/figures.txt: build/char/$(1)/$(2)/hold_rise/figures.txt build/char/$(1)/$(2)/hold_fall/figures.txt
+endef
+$(foreach cell,$(GUARDED),$(foreach corner,$(SIGMA_CORNERS),$(foreach seed,$(SAMPLES),\
+	$(eval $(call sigma_rule,$(corner),$(cell),$(seed))))))
+
+LIBERTY := $(CORNERS:%=build/lib/deflux_hd__%.lib)
+liberty: $(LIBERTY)
+
+build/lib/deflux_hd__%.lib: $$(call corner_figures,$$*,$(CELLS)) $(foreach cell,$(GUARDED),$$(call sigma_figures,$(cell)))
+	tclsh char/char.tcl liberty $* $@ deflux_hd__$* $(CELLS)
+
+verilog: build/verilog/deflux_hd.v
+
+build/verilog/deflux_hd.v: build/lib/deflux_hd__tt_025C_1v80.lib char/verilog.tcl
+	tclsh char/verilog.tcl $< $@
+
+# THE KIT'S FLOP
+# The same characteriser on dfxtp_1, for signoff's reference check.
+build/extracted/$(KIT_CELL).spice: $(KIT_CONFIG)
+	signoff extract $(KIT_CONFIG) $(KIT_CELL)
+
+KIT_LIBERTY := $(CORNERS:%=build/kit/$(KIT_CELL)__%.lib)
+kit: $(KIT_LIBERTY)
+
+build/kit/$(KIT_CELL)__%.lib: $$(call corner_figures,$$*,$(KIT_CELL))
+	tclsh char/char.tcl liberty $* $@ kit_reference__$* $(KIT_CELL)
+
 # Refresh the committed views from a build
-views: $(CELLS:%=build/lef/%.lef)
-	cp $^ views/lef/
+views: $(CELLS:%=build/lef/%.lef) $(LIBERTY) build/verilog/deflux_hd.v
+	cp $(CELLS:%=build/lef/%.lef) views/lef/
+	mkdir -p views/lib
+	cp $(LIBERTY) views/lib/
+	cp build/verilog/deflux_hd.v views/verilog/
 
 study: extract
 	tclsh study/sizing/sizing.tcl
@@ -46,11 +99,16 @@ study: extract
 unit:
 	tclsh tests/run.tcl
 
-signoff: all
+signoff: all kit
 	/usr/bin/time -f "signoff run: %e s wall, %U s user, %S s system" signoff run $(CONFIG)
+	/usr/bin/time -f "signoff run: %e s wall, %U s user, %S s system" signoff run $(KIT_CONFIG)
 
-# Unit tests, the study and sign-off all run, and any failing fails the target
-test: all
+# The build runs its decks in parallel. Unit tests, the study and sign-off
+# all run, and any failing fails the target.
+JOBS ?= $(shell nproc)
+
+test:
+	$(MAKE) --no-print-directory -j$(JOBS) all
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory study || status=1; \

@@ -12,7 +12,25 @@ proc spit {path text} {
     close $handle
 }
 
+# CPU seconds of this process and of the children it has waited for.
+proc cpu_seconds {} {
+    set stat [slurp /proc/self/stat]
+    set fields [regexp -all -inline {\S+} [string range $stat [string last ")" $stat]+1 end]]
+    set ticks [exec getconf CLK_TCK]
+    set total 0
+    foreach index {11 12 13 14} { incr total [lindex $fields $index] }
+    return [expr {double($total) / $ticks}]
+}
+
 # NGSPICE OUTPUT
+# Tcl reads nan and inf as doubles, and ngspice prints them for a division by
+# zero, so a figure must also be finite.
+proc finite {value} {
+    if {![string is double -strict $value]} { return 0 }
+    if {[catch {expr {$value + 0.0}} number]} { return 0 }
+    return [expr {abs($number) < 1e300}]
+}
+
 # A run prints its figures as "row key=value ...". Any line that ngspice
 # marks as an error fails the run, even one hidden behind progress output.
 proc parse_rows {name log} {
@@ -22,7 +40,7 @@ proc parse_rows {name log} {
         if {![string match "row *" $line]} continue
         set row {}
         foreach pair [lrange [split [string trim $line]] 1 end] {
-            if {![regexp {^(\w+)=(\S+)$} $pair -> key value] || ![string is double -strict $value]} {
+            if {![regexp {^(\w+)=(\S+)$} $pair -> key value] || ![finite $value]} {
                 error "$name.sp: unparsed value '$pair' in: $line"
             }
             dict set row $key $value
@@ -31,6 +49,20 @@ proc parse_rows {name log} {
     }
     if {![llength $rows]} { error "$name.sp printed no result rows" }
     return $rows
+}
+
+# STATISTICS
+# Mean, sample standard deviation and the mean less three deviations.
+proc statistics {values} {
+    set count [llength $values]
+    if {$count < 2} { error "a standard deviation needs two samples, got $count" }
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [list $mean $sigma [expr {$mean - 3 * $sigma}]]
 }
 
 # PARALLEL RUNS

@@ -5,11 +5,10 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 source [file join $root study runs.tcl]
 source [file join $root study variants.tcl]
+source [file join $root char models.tcl]
 set cell deflux_hd__cgdfxtn_1
 set extracted [file normalize build/extracted/$cell.spice]
 set out [file normalize build/study]
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]/sky130A
-set models_dir $pdk/libs.tech/combined/continuous
 
 # name, then process, vdd and temperature
 set corners {
@@ -45,16 +44,11 @@ proc corner {name} {
     return [dict get $::corners $name]
 }
 
-proc models_file {process {mismatch 0}} {
-    global models_dir out
+proc models_path {process {mismatch 0}} {
+    global out
     file mkdir $out/models
     set path $out/models/$process[expr {$mismatch ? "_mismatch" : ""}].spice
-    set text ".param MC_MM_SWITCH=$mismatch\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
-    append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
-    foreach file [list parameters_fet_$process parameters_res_nom parameters_cap_nom models_global models_fet] {
-        append text ".include $models_dir/$file.spice\n"
-    }
-    spit $path $text
+    models_file $path $process $mismatch
     return $path
 }
 
@@ -62,18 +56,6 @@ proc models_file {process {mismatch 0}} {
 proc least {values} {
     if {![llength $values]} { error "no values" }
     return [tcl::mathfunc::min {*}$values]
-}
-
-proc statistics {values} {
-    set count [llength $values]
-    if {$count < 2} { error "a standard deviation needs two samples, got $count" }
-    set sum 0.0
-    foreach value $values { set sum [expr {$sum + $value}] }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
-    set sigma [expr {sqrt($squares / ($count - 1))}]
-    return [list $mean $sigma [expr {$mean - 3 * $sigma}]]
 }
 
 proc verdict {value limit} {
@@ -155,7 +137,7 @@ proc least_margin {rows} {
 proc deck {template name corner_name cell fields {seed ""}} {
     global out
     lassign [corner $corner_name] process vdd temp
-    set models [models_file $process [expr {$seed ne ""}]]
+    set models [models_path $process [expr {$seed ne ""}]]
     set text [string map [list @MODELS@ $models @CELL@ $cell @VDD@ $vdd \
         @HALF@ [expr {$vdd / 2.0}] @TEMP@ $temp {*}$fields] [slurp $template]]
     if {$seed ne ""} {

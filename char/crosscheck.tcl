@@ -1,0 +1,364 @@
+set ::char_test 1
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
+# CLOCK PIN BY GATE AREA
+# Thresholds are BSIM4's vth from an ngspice op of one device with the
+# deck's model subset at tt and 25 C: |Vgs| = 1.8 V, |Vds| = 0.05 V, Vbs = 0,
+# nfet_01v8 at w=0.65 l=0.15 and pfet_01v8_hvt at w=1 l=0.15.
+set gate_thresholds {
+    tt_025C_1v80 {sky130_fd_pr__nfet_01v8 0.767 sky130_fd_pr__pfet_01v8_hvt 0.860}
+}
+set eps_ox [expr {3.9 * 8.854e-12}]    ;# F/m
+set capacitance_tolerance 0.30
+
+proc read_figures {path} {
+    if {![file readable $path]} { error "no figures, $path is missing" }
+    set figures [string trim [slurp $path]]
+    if {$figures eq ""} { error "no figures in $path" }
+    return $figures
+}
+
+# Both device types take the thin-oxide thickness of the corner. The hvt
+# pfet model has its own toxe of 4.23e-9 m, which is 2% thicker.
+proc oxide_thickness {process} {
+    set path [pdk_dir]/libs.tech/combined/continuous/parameters_fet_$process.spice
+    if {![file readable $path]} { error "parameter file $path is missing" }
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    set pattern "^\\.param\\s+sw_tox_lv_corner\\s*=\\s*\\{($number)\\+corner_factor\\*($number)\\}"
+    if {![regexp -line $pattern [slurp $path] -> nominal shift]} {
+        error "[file tail $path] has no sw_tox_lv_corner"
+    }
+    # models_file sets corner_factor to 1
+    return [expr {$nominal + $shift}]
+}
+
+# dlc and cgso are taken from the first bin (model.0) of the pm3 file. The
+# continuous library that the decks include has these values in every bin,
+# but the pm3 file gives the short pfet_01v8_hvt bins dlc = -1.106e-8.
+proc pm3_parameters {model process} {
+    set path [pdk_dir]/libs.ref/sky130_fd_pr/spice/${model}__$process.pm3.spice
+    if {![file readable $path]} { error "model file $path is missing" }
+    set text [slurp $path]
+    set start [string first ".model ${model}__model.0 " $text]
+    if {$start < 0} { error "[file tail $path] has no ${model}__model.0" }
+    set parameters [dict create]
+    foreach name {dlc cgso} {
+        if {![regexp -start $start -nocase "\\m$name\\s*=\\s*(\\S+)" $text -> value]
+            || ![string is double -strict $value]} {
+            error "[file tail $path] has no number for $name"
+        }
+        dict set parameters $name $value
+    }
+    return $parameters
+}
+
+proc net_base {node} {
+    return [regsub {__.*$} $node {}]
+}
+
+proc spice_value {text where} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> number suffix]} {
+        error "unparsed value '$text' in: $where"
+    }
+    if {$suffix eq ""} { return [expr {double($number)}] }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+# Element lines of one subcircuit as field lists, continuations joined.
+proc subckt_lines {text cell} {
+    regsub -all {\n\+} $text { } text
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt" && [lindex $fields 1] eq $cell} {
+            set inside 1
+            continue
+        }
+        if {!$inside || $keyword eq "" || [string index $keyword 0] eq "*"} continue
+        if {$keyword eq ".ends"} { return $lines }
+        lappend lines $fields
+    }
+    if {$inside} { error ".subckt $cell is never closed" }
+    error "no .subckt $cell in the netlist"
+}
+
+proc transistor {fields} {
+    set line [join $fields]
+    if {[llength $fields] < 6 || [lsearch -glob [lrange $fields 1 5] *=*] >= 0} {
+        error "unparsed device line: $line"
+    }
+    set parameters [dict create mult 1]
+    foreach parameter [lrange $fields 6 end] {
+        if {![regexp {^(\w+)=(\S+)$} $parameter -> key value]} { error "unparsed device line: $line" }
+        dict set parameters [string tolower $key] $value
+    }
+    foreach key {w l} {
+        if {![dict exists $parameters $key]} { error "unparsed device line, no $key: $line" }
+    }
+    if {[catch {
+        lmap key {w l mult} { spice_value [dict get $parameters $key] $line }
+    } values]} {
+        error "unparsed device line: $line"
+    }
+    lassign $values width length mult
+    return [dict create name [lindex $fields 0] gate [lindex $fields 2] model [lindex $fields 5] \
+        w $width l $length mult $mult]
+}
+
+# Per gate: Cox * W * Leff * (1 - |Vt| / VDD) + 2 * cgso * W, with W and L
+# in um as the kit's netlists give them. Every capacitor from the clock net
+# to another net adds its full value. Results are in fF.
+proc clock_gate_estimate {netlist cell corner} {
+    if {![file readable $netlist]} { error "netlist $netlist is missing" }
+    set pin [dict get [cell_info $cell] clock]
+    set info [corner_info $corner]
+    set vdd [dict get $info vdd]
+    set process [dict get $info process]
+    if {![dict exists $::gate_thresholds $corner]} { error "no gate thresholds at $corner" }
+    set thresholds [dict get $::gate_thresholds $corner]
+    set text [slurp $netlist]
+    if {$pin ni [subckt_ports $text $cell]} { error "$cell has no port $pin" }
+    set cox [expr {$::eps_ox / [oxide_thickness $process]}]
+
+    # CLOCK NET ELEMENTS
+    set gates {}
+    set wiring 0.0
+    set connected 0
+    foreach fields [subckt_lines $text $cell] {
+        set kind [string toupper [string index [lindex $fields 0] 0]]
+        set nodes [lrange $fields 1 [expr {$kind eq "X" ? 4 : 2}]]
+        set touches [lmap node $nodes { expr {[net_base $node] eq $pin} }]
+        if {1 in $touches} { set connected 1 }
+        switch -- $kind {
+            X {
+                set device [transistor $fields]
+                if {[net_base [dict get $device gate]] eq $pin} { lappend gates $device }
+            }
+            C {
+                if {[llength $fields] < 4} { error "unparsed capacitor line: [join $fields]" }
+                if {[tcl::mathop::+ {*}$touches] == 1} {
+                    set wiring [expr {$wiring + [spice_value [lindex $fields 3] [join $fields]]}]
+                }
+            }
+        }
+    }
+    if {!$connected} { error "$cell has no net $pin" }
+    if {![llength $gates]} { error "$cell has no transistor gate on $pin" }
+
+    # GATE TERMS
+    set models [dict create]
+    set devices {}
+    set total [expr {$wiring * 1e15}]
+    foreach device $gates {
+        set model [dict get $device model]
+        if {![dict exists $thresholds $model]} {
+            error "no threshold for $model, the gate of [dict get $device name] on $pin"
+        }
+        if {![dict exists $models $model]} { dict set models $model [pm3_parameters $model $process] }
+        set dlc [dict get $models $model dlc]
+        set cgso [dict get $models $model cgso]
+        set width [expr {[dict get $device w] * [dict get $device mult] * 1e-6}]
+        set length [expr {[dict get $device l] * 1e-6 - 2 * $dlc}]
+        set vt [dict get $thresholds $model]
+        set intrinsic [expr {$cox * $width * $length * (1 - abs($vt) / $vdd) * 1e15}]
+        set overlap [expr {2 * $cgso * $width * 1e15}]
+        lappend devices [dict create name [dict get $device name] model $model intrinsic $intrinsic overlap $overlap]
+        set total [expr {$total + $intrinsic + $overlap}]
+    }
+    return [dict create devices $devices wiring [expr {$wiring * 1e15}] total $total]
+}
+
+# The pin capacitance that the Liberty writer gives the clock, in fF.
+proc characterised_clock_capacitance {figures corner} {
+    set pins [read_figures $figures]
+    if {[catch {dict size $pins}]} { error "$figures is no figure dictionary" }
+    set vdd [dict get [corner_info $corner] vdd]
+    set rise [charge_mean $pins clock 1 $vdd]
+    set fall [charge_mean $pins clock 0 $vdd]
+    return [expr {($rise + $fall) / 2 * 1e3}]
+}
+
+proc capacitance_agreement {estimate characterised {tolerance ""}} {
+    if {$tolerance eq ""} { set tolerance $::capacitance_tolerance }
+    if {$characterised <= 0} { error "characterised capacitance $characterised fF is not positive" }
+    set ratio [expr {$estimate / $characterised}]
+    if {abs($ratio - 1) > $tolerance} {
+        error [format "clock pin: estimate %.4g fF against characterised %.4g fF, ratio %.3f, past %g%%" \
+            $estimate $characterised $ratio [expr {$tolerance * 100}]]
+    }
+    return $ratio
+}
+
+proc check_clock_capacitance {corner cell netlist figures} {
+    set estimate [clock_gate_estimate $netlist $cell $corner]
+    set characterised [characterised_clock_capacitance $figures $corner]
+    set ratio [capacitance_agreement [dict get $estimate total] $characterised]
+    return [dict create estimate [dict get $estimate total] characterised $characterised ratio $ratio \
+        wiring [dict get $estimate wiring] devices [dict get $estimate devices]]
+}
+
+# HOLD BY A SWEEP
+# The sweep deck keeps the circuit of constraint.sp and replaces its
+# control block. The pass test is the one the bisection uses, with the
+# reference delay from the run at the ample time.
+set sweep_span 20.0     ;# ps either side of the bisected hold
+set sweep_step 2.0      ;# ps
+set sweep_agreement 2.0 ;# ps
+set sweep_title "* Hold of one grid point by a sweep of tau (ps)\n"
+set sweep_control {.control
+let sense = 0
+let target = 0
+let tlate = 0
+let ref = 0
+let before = 0
+let pass_ok = 0
+let ok = 0
+
+*@POINT
+alterparam ramp = @RAMP@
+alterparam data_ramp = @DATA_RAMP@
+alterparam old = @OLD@
+alterparam new = @NEW@
+let sense = @SENSE@
+let target = @TARGET@
+
+alterparam tau = @PASS@
+reset
+tran 1p @STOP@ 0 @MAX_STEP@
+meas tran q_before find v(q) at=@BEFORE@
+let before = q_before
+meas tran q_cross when v(q)=@MID@ @QEDGE@=1 td=@EDGE_START@
+let ref = (q_cross - @EDGE@) * 1e12
+let tlate = @EDGE@ + 1.1 * ref * 1e-12
+meas tran q_late find v(q) at=$&tlate
+meas tran q_end find v(q) at=@STOP@
+let pass_ok = (sense * (q_late - @MID@) gt 0) and (sense * (q_end - target) gt -0.1 * @VDD@)
+echo "row clock=@CLOCK_INDEX@ data=@DATA_INDEX@ old=@OLD@ q_before=$&before ref=$&ref pass_ok=$&pass_ok"
+
+foreach tau_value @TAUS@
+  alterparam tau = $tau_value
+  reset
+  tran 1p @STOP@ 0 @MAX_STEP@
+  meas tran q_late find v(q) at=$&tlate
+  meas tran q_end find v(q) at=@STOP@
+  let ok = (sense * (q_late - @MID@) gt 0) and (sense * (q_end - target) gt -0.1 * @VDD@)
+  echo "row tau=$tau_value ok=$&ok"
+end
+*@END
+.endc
+.end
+}
+
+proc sweep_template {path} {
+    set text [slurp [file join $::decks constraint.sp]]
+    set title [string first \n $text]
+    set control [string first "\n.control\n" $text]
+    if {$title < 0 || $control < 0} { error "constraint.sp has no control block" }
+    spit $path "$::sweep_title[string range $text $title+1 $control]$::sweep_control"
+}
+
+proc middle_point {points} {
+    foreach point $points {
+        if {[dict get $point @CLOCK_INDEX@] == 1 && [dict get $point @DATA_INDEX@] == 1} { return $point }
+    }
+    error "no point at clock index 1 and data index 1"
+}
+
+proc sweep_taus {hold} {
+    set count [expr {round(2 * $::sweep_span / $::sweep_step) + 1}]
+    return [lmap step [range $count] { format %.10g [expr {$hold - $::sweep_span + $step * $::sweep_step}] }]
+}
+
+# The first passing tau of a sweep that fails at its low end and passes
+# from that tau up.
+proc sweep_result {rows taus where vdd} {
+    set head [lindex $rows 0]
+    check_level $where "before the test edge" [value $head q_before $where] [value $head old $where] $vdd
+    if {[value $head pass_ok $where] != 1} { error "$where: the ample time does not pass" }
+    set results [lrange $rows 1 end]
+    if {[llength $results] != [llength $taus]} {
+        error "$where: [llength $results] sweep points, not [llength $taus]"
+    }
+    set first ""
+    foreach row $results {
+        set tau [value $row tau $where]
+        set ok [value $row ok $where]
+        if {$first eq "" && $ok == 1} { set first $tau }
+        if {$first ne "" && $ok != 1} { error "$where: fails at $tau ps above a pass at $first ps" }
+    }
+    if {$first eq ""} { error "$where: no tau of the sweep passes" }
+    if {$first == [lindex $taus 0]} { error "$where: the sweep passes at its lowest tau, $first ps" }
+    return $first
+}
+
+proc hold_sweep {corner cell data_edge netlist figures folder} {
+    set where "$cell $corner hold_$data_edge sweep"
+    set holds [read_figures $figures]
+    if {[llength $holds] != 9} { error "$where: [llength $holds] holds in $figures, not 9" }
+    set hold [lindex $holds 4]
+    if {![string is double -strict $hold]} { error "$where: hold '$hold' is no number" }
+    if {![file readable $netlist]} { error "$where: netlist $netlist is missing" }
+
+    # DECK
+    set info [corner_info $corner]
+    set name [file tail $folder]
+    file mkdir [file dirname $folder]
+    set models $folder.models.spice
+    set files [models_file $models [dict get $info process]]
+    check_models [used_models [slurp $netlist]] [defined_models [join [lmap file $files {slurp $file}] \n]] $cell
+    set template $folder.template.sp
+    sweep_template $template
+    lassign $::hold_bracket pass failing
+    set point [middle_point [constraint_points $corner hold $data_edge $pass $failing]]
+    set taus [sweep_taus $hold]
+    dict set point @TAUS@ [join $taus]
+    set fields [concat [common_fields $corner $cell [file normalize $netlist] $models] \
+        [constraint_fields $corner $cell hold]]
+    write_deck $folder $name $template $fields [list $point]
+
+    # RESULT
+    set rows [run_deck $folder $name]
+    set first [sweep_result $rows $taus $where [dict get $info vdd]]
+    if {abs($first - $hold) > $::sweep_agreement} {
+        error "$where: first pass at $first ps against the bisected $hold ps, past $::sweep_agreement ps"
+    }
+    return [dict create hold $hold first $first points [lmap row [lrange $rows 1 end] { dict values $row }]]
+}
+
+# Sourcing the file for its tests defines the procedures only.
+if {[info exists ::crosscheck_test]} return
+set corner tt_025C_1v80
+set cell deflux_hd__cgdfxtn_1
+set netlist [file join $root build extracted $cell.spice]
+switch -- [lindex $argv 0] {
+    capacitance {
+        if {[catch {check_clock_capacitance $corner $cell $netlist \
+            [result_folder $corner $cell pins]/figures.txt} result]} {
+            puts stderr "crosscheck: $result"
+            exit 1
+        }
+        foreach device [dict get $result devices] {
+            puts [format "%-4s %-28s intrinsic %.4f fF  overlap %.4f fF" [dict get $device name] \
+                [dict get $device model] [dict get $device intrinsic] [dict get $device overlap]]
+        }
+        puts [format "wiring %.4f fF" [dict get $result wiring]]
+        puts [format "estimate %.4f fF  characterised %.4f fF  ratio %.4f" [dict get $result estimate] \
+            [dict get $result characterised] [dict get $result ratio]]
+    }
+    hold {
+        if {[catch {hold_sweep $corner $cell rise $netlist [result_folder $corner $cell hold_rise]/figures.txt \
+            [file join $root build crosscheck hold_rise_$corner]} result]} {
+            puts stderr "crosscheck: $result"
+            exit 1
+        }
+        puts "bisected hold [dict get $result hold] ps, first pass of the sweep [dict get $result first] ps"
+        foreach point [dict get $result points] { puts $point }
+    }
+    default {
+        puts stderr "usage: crosscheck.tcl capacitance | hold"
+        exit 1
+    }
+}
