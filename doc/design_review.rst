@@ -78,8 +78,8 @@ A second reading of the plan raised three more cases. Each was run as the shorte
    * - C1
      - The hold guard band is measured at tt at the largest table point and scaled elsewhere, so at fast slews a 150 ps hold gets only 15 ps, while a 10 ps pulse-width deviation needs 30 ps. The hold corner ff_n40C_1v95 gets no mismatch samples.
      - high
-     - Not built yet. The rule for the characteriser: measure the deviation at the fastest and the slowest slew point, at tt_025C_1v80 and ff_n40C_1v95, set the band from the largest relative deviation, and run a mismatch hold row at those points with its own samples.
-     - open in signoff/pending until the characteriser and hold bench exist
+     - The characteriser measures the deviation from 30 samples at the fastest and the slowest constraint point, for both data edges, at tt_025C_1v80 and ff_n40C_1v95, and sets the band from the largest relative deviation (10.0%, D falling at the slowest point at ff_n40C_1v95), so every hold carries 39.8%. The mismatch hold row at those points is still to come with the hold bench.
+     - ``make liberty`` (build/char/guard_deflux_hd__cgdfxtn_1.txt, doc/characterisation.rst); tests char-guard-1 to char-guard-7; the hold row is open in signoff/pending
    * - C2
      - On a slow rising CLK_N edge with D different from Q, CMP falls slowly while Z rises, so the pulse stack and the write device may all conduct and flip the latch half a cycle early. The worst case is fast nfets with slow pfets, a corner the plan does not run.
      - high
@@ -113,8 +113,8 @@ A reviewer who had no part in the design was given the specification, the plan, 
    * - D2
      - With the load at sky130_fd_sc_hd__dfxtp_1's max_capacitance of each corner (0.1025 pF at ss_100C_1v60, 0.162 pF at tt, 0.216 pF at ff_n40C_1v95), the Q rise slew of the extracted cell is 1.73, 2.05 and 2.48 ns, over the 1.5 ns max_transition. About 20% of it comes from li1 resistance in the layout, 878 ohm from the VPWR port to the output pfet source.
      - medium
-     - Partly fixed. The output pfet source now has three contacts to the rail, which brings that resistance from 878 ohm to 268 ohm. The Liberty must still state the cell's own max_capacitance, where the rise slew reaches 1.5 ns.
-     - open in signoff/pending (Liberty work)
+     - Fixed. The output pfet source now has three contacts to the rail, which brings that resistance from 878 ohm to 268 ohm. The Liberty states Q's own max_capacitance, the load at which the slowest transition reaches 1.5 ns: 0.098, 0.132, 0.144 and 0.137 pF at ss, tt, ff and fs.
+     - ``make liberty`` (views/lib); tests char-load-1 to char-load-4; signoff's liberty and arcs checks
    * - D3
      - A 100 us stopped-clock run at a 1 ns maximum time step reported a failed capture at ff_100C_1v95 that a 0.1 ns step did not, with WS and P above VDD in the coarse run.
      - low

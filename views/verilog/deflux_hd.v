@@ -1,4 +1,4 @@
-// Functional models of the deflux_hd flip-flops.
+// Functional models of the deflux_hd flip-flops, written by char/verilog.tcl from deflux_hd__tt_025C_1v80.lib.
 `timescale 1ns / 1ps
 
 `celldefine
@@ -17,6 +17,14 @@ module deflux_hd__cgdfxtn_1 (
 
     always @(negedge CLK_N)
         Q <= D;
+
+    specify
+        (negedge CLK_N => (Q +: D)) = (0.425, 0.536);
+        $setuphold(negedge CLK_N, posedge D, 0.941, 0.656);
+        $setuphold(negedge CLK_N, negedge D, 1.076, 0.554);
+        $width(posedge CLK_N, 0.834);
+        $width(negedge CLK_N, 0.834);
+    endspecify
 
 endmodule
 `endcelldefine
