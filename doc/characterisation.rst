@@ -184,7 +184,7 @@ Q's max_capacitance is the load at which the slowest output transition of any cl
 
 The CLK_N pin capacitance is 1.82 fF at tt and D's is 1.71 fF.
 
-In ``signoff run signoff/deflux_hd.toml --only liberty,arcs,logic,rebuilt`` on these libraries, liberty (38 items), logic (9), arcs (75 items over four corners) and rebuilt passed. Only the pending rows for liberty and arcs were still listed then, and they are now removed.
+In the whole ``signoff run signoff/deflux_hd.toml`` of the CI run on a clean clone of commit 7ab21c4, liberty (37 items), logic (9), arcs (74 items over four corners) and rebuilt (the LEF, the four libraries and the Verilog) passed.
 
 Second methods
 --------------
@@ -251,7 +251,9 @@ CPU time of each deck from its cpu.txt, in the run ``make -j8 liberty kit`` of 2
      - 5.2
      - 170
 
-The cgdfxtn_1 tables take 9 ngspice processes and about 730 transients for each corner, and the hold samples 60 more processes (568 s at tt and 630 s at ff). One corner of our cell costs 5.8 CPU-minutes against the plan's budget of 2, and its samples 10 more, which is open in signoff/pending. The bisections of setup and hold are most of it, at 16 transients a point.
+The whole CI run of commit 7ab21c4 took 1225 s of wall time and 6521 CPU-seconds, of which the characterisation of both cells is about 3250 and signoff's run of kit_reference.toml 41.
+
+The cgdfxtn_1 tables take 9 ngspice processes and 709 to 735 transients for each corner, and the hold samples 60 more processes of 48 transients each (568 s at tt and 630 s at ff). One corner of our cell costs 5.8 CPU-minutes against the plan's budget of 2, and its samples 10 more, which is open in signoff/pending. The bisections of setup and hold are most of it, at 16 transients a point.
 
 Known limits
 ------------
