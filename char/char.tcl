@@ -20,12 +20,10 @@ set corners {
 }
 
 # CELLS
-# A guarded cell takes the mismatch guard band on its hold. The storage
-# nodes steer the DC solution of the leakage deck: 1 for a node at the
-# stored value, 0 for one at its complement.
+# A guarded cell takes the mismatch guard band on its hold.
 set cells {
-    deflux_hd__cgdfxtn_1     {clock CLK_N edge fall guard 1 storage {qi 0 qib 1}}
-    sky130_fd_sc_hd__dfxtp_1 {clock CLK   edge rise guard 0 storage {a_1059_315 0 a_891_413 1}}
+    deflux_hd__cgdfxtn_1     {clock CLK_N edge fall guard 1}
+    sky130_fd_sc_hd__dfxtp_1 {clock CLK   edge rise guard 0}
 }
 
 # BENCH SETTINGS
@@ -522,6 +520,12 @@ proc delay_tables {rows where vdd count} {
     return $tables
 }
 
+# Widths of D captured high, then low, at each clock slew.
+proc wider_widths {widths} {
+    if {[llength $widths] != 6} { error "[llength $widths] widths, not 6" }
+    return [lmap one [lrange $widths 0 2] zero [lrange $widths 3 5] { expr {max($one, $zero)} }]
+}
+
 proc grid_rows {values count} {
     set rows {}
     for {set index 0} {$index < [llength $values]} {incr index $count} {
@@ -539,19 +543,6 @@ proc constraint_table {rows where vdd count {clamped 0}} {
         lappend values [bisection_result $row $point $clamped]
     }
     return $values
-}
-
-# The worst of a list by sense, with its position.
-proc worst {values sense} {
-    if {$sense ni {largest smallest}} { error "unknown sense $sense" }
-    if {![llength $values]} { error "no values" }
-    set best 0
-    foreach value $values index [range [llength $values]] {
-        if {$sense eq "largest" ? $value > [lindex $values $best] : $value < [lindex $values $best]} {
-            set best $index
-        }
-    }
-    return [list [lindex $values $best] $best]
 }
 
 # FIGURES OF ONE DECK
@@ -590,10 +581,7 @@ proc read_deck {corner cell deck rows} {
             return [delay_tables $rows $where $vdd [expr {[llength $slews] * [llength $loads]}]]
         }
         setup_* - hold_* { return [constraint_table $rows $where $vdd 9] }
-        width_* {
-            set widths [constraint_table $rows $where $vdd 6 1]
-            return [lmap one [lrange $widths 0 2] zero [lrange $widths 3 5] { expr {max($one, $zero)} }]
-        }
+        width_* { return [wider_widths [constraint_table $rows $where $vdd 6 1]] }
         pins { return [pins_figures $cell $rows $where $vdd] }
         leakage { return [leakage_figures $rows $where $vdd] }
         sigma_* { return [constraint_table $rows $where $vdd 4] }

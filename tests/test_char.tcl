@@ -74,22 +74,18 @@ test char-rows-2 {a figure of inf fails} -body {
     parse_rows deck "row slew=0 cell_rise=-inf"
 } -returnCodes error -result {deck.sp: unparsed value 'cell_rise=-inf' in: row slew=0 cell_rise=-inf}
 
-# WORST VALUE
-test char-worst-1 {the largest of unequal values, larger last} -body {
-    worst {1.0 3.0} largest
-} -result {3.0 1}
+# WIDER WIDTH
+test char-width-1 {the wider of the two values of D, wider one captured high} -body {
+    wider_widths {300.0 900.0 2501.0 200.0 950.0 2501.0}
+} -result {300.0 950.0 2501.0}
 
-test char-worst-2 {the largest of unequal values, larger first} -body {
-    worst {3.0 1.0} largest
-} -result {3.0 0}
+test char-width-2 {the wider of the two values of D, wider one captured low} -body {
+    wider_widths {200.0 950.0 2501.0 300.0 900.0 2501.0}
+} -result {300.0 950.0 2501.0}
 
-test char-worst-3 {the smallest of unequal values in both orders} -body {
-    list [worst {1.0 3.0} smallest] [worst {3.0 1.0} smallest]
-} -result {{1.0 0} {1.0 1}}
-
-test char-worst-4 {an empty list fails} -body {
-    worst {} largest
-} -returnCodes error -result {no values}
+test char-width-3 {a width missing fails} -body {
+    wider_widths {200.0 950.0 2501.0 300.0 900.0}
+} -returnCodes error -result {5 widths, not 6}
 
 # MAXIMUM LOAD
 set loads {0.001 0.01 0.1}
