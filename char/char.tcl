@@ -482,29 +482,6 @@ proc value {row key where} {
     return [dict get $row $key]
 }
 
-proc check_level {where what value level vdd} {
-    if {abs($value - $level * $vdd) > 0.1 * $vdd} {
-        error "$where: Q is [format %.3f $value] V $what, not [expr {$level ? "high" : "low"}]"
-    }
-}
-
-# A bisection ends within the resolution, from an ample time that passes and
-# a bracket that fails. A pulse width whose shortest pulse still passes is
-# that shortest pulse.
-proc bisection_result {row where {clamped 0}} {
-    foreach key {ref pass_ok fail_ok tpass tfail} { value $row $key $where }
-    if {[dict get $row pass_ok] != 1} { error "$where: the ample time does not pass" }
-    if {[dict get $row fail_ok] != 1} {
-        if {$clamped} { return [dict get $row tfail] }
-        error "$where: the failing bracket passes"
-    }
-    set width [expr {[dict get $row tpass] - [dict get $row tfail]}]
-    if {$width <= 0 || $width > $::resolution} {
-        error "$where: bisection ended [format %.4g $width] ps wide, past $::resolution ps"
-    }
-    return [dict get $row tpass]
-}
-
 proc delay_tables {rows where vdd count} {
     set tables [dict create]
     foreach row $rows {
@@ -540,7 +517,7 @@ proc constraint_table {rows where vdd count {clamped 0}} {
     foreach row $rows {
         set point "$where point [value $row clock $where],[value $row data $where]"
         check_level $point "before the test edge" [value $row q_before $point] [value $row old $point] $vdd
-        lappend values [bisection_result $row $point $clamped]
+        lappend values [bisection_result $row $point $::resolution $clamped]
     }
     return $values
 }
@@ -593,11 +570,17 @@ proc result_folder {corner cell deck} {
     return [file join $::char_out $corner $cell $deck]
 }
 
-proc load_figures {corner cell deck} {
-    set path [result_folder $corner $cell $deck]/figures.txt
-    if {![file readable $path]} { error "$cell $corner $deck: no figures, $path is missing" }
+proc read_figures {path} {
+    if {![file readable $path]} { error "no figures, $path is missing" }
     set figures [string trim [slurp $path]]
-    if {$figures eq ""} { error "$cell $corner $deck: $path is empty" }
+    if {$figures eq ""} { error "no figures in $path" }
+    return $figures
+}
+
+proc load_figures {corner cell deck} {
+    if {[catch {read_figures [result_folder $corner $cell $deck]/figures.txt} figures]} {
+        error "$cell $corner $deck: $figures"
+    }
     return $figures
 }
 

@@ -11,13 +11,6 @@ set gate_thresholds {
 set eps_ox [expr {3.9 * 8.854e-12}]    ;# F/m
 set capacitance_tolerance 0.30
 
-proc read_figures {path} {
-    if {![file readable $path]} { error "no figures, $path is missing" }
-    set figures [string trim [slurp $path]]
-    if {$figures eq ""} { error "no figures in $path" }
-    return $figures
-}
-
 # Both device types take the thin-oxide thickness of the corner. The hvt
 # pfet model has its own toxe of 4.23e-9 m, which is 2% thicker.
 proc oxide_thickness {process} {
@@ -50,10 +43,6 @@ proc pm3_parameters {model process} {
         dict set parameters $name $value
     }
     return $parameters
-}
-
-proc net_base {node} {
-    return [regsub {__.*$} $node {}]
 }
 
 proc spice_value {text where} {
@@ -130,12 +119,12 @@ proc clock_gate_estimate {netlist cell corner} {
     foreach fields [subckt_lines $text $cell] {
         set kind [string toupper [string index [lindex $fields 0] 0]]
         set nodes [lrange $fields 1 [expr {$kind eq "X" ? 4 : 2}]]
-        set touches [lmap node $nodes { expr {[net_base $node] eq $pin} }]
+        set touches [lmap node $nodes { expr {[base_net $node] eq [string tolower $pin]} }]
         if {1 in $touches} { set connected 1 }
         switch -- $kind {
             X {
                 set device [transistor $fields]
-                if {[net_base [dict get $device gate]] eq $pin} { lappend gates $device }
+                if {[base_net [dict get $device gate]] eq [string tolower $pin]} { lappend gates $device }
             }
             C {
                 if {[llength $fields] < 4} { error "unparsed capacitor line: [join $fields]" }
@@ -234,7 +223,7 @@ meas tran q_cross when v(q)=@MID@ @QEDGE@=1 td=@EDGE_START@
 let ref = (q_cross - @EDGE@) * 1e12
 let tlate = @EDGE@ + 1.1 * ref * 1e-12
 meas tran q_late find v(q) at=$&tlate
-meas tran q_end find v(q) at=@STOP@
+meas tran q_end find v(q) at=@END@
 let pass_ok = (sense * (q_late - @MID@) gt 0) and (sense * (q_end - target) gt -0.1 * @VDD@)
 echo "row clock=@CLOCK_INDEX@ data=@DATA_INDEX@ old=@OLD@ q_before=$&before ref=$&ref pass_ok=$&pass_ok"
 
@@ -243,7 +232,7 @@ foreach tau_value @TAUS@
   reset
   tran 1p @STOP@ 0 @MAX_STEP@
   meas tran q_late find v(q) at=$&tlate
-  meas tran q_end find v(q) at=@STOP@
+  meas tran q_end find v(q) at=@END@
   let ok = (sense * (q_late - @MID@) gt 0) and (sense * (q_end - target) gt -0.1 * @VDD@)
   echo "row tau=$tau_value ok=$&ok"
 end

@@ -60,6 +60,13 @@ proc check_models {used defined where} {
 }
 
 # NETLISTS
+# Extracted nets carry a suffix after a double underscore (z__label4xt1), and
+# ngspice ignores case, so nets are compared by their lower-case base name.
+proc base_net {net} {
+    regsub {__.*} $net {} base
+    return [string tolower $base]
+}
+
 proc subckt_ports {text cell} {
     regsub -all {\n\+} $text { } text
     foreach line [split $text \n] {

@@ -51,6 +51,32 @@ proc parse_rows {name log} {
     return $rows
 }
 
+# CHECKS OF A RUN
+proc check_level {where what value level vdd} {
+    if {abs($value - $level * $vdd) > 0.1 * $vdd} {
+        error "$where: Q is [format %.3f $value] V $what, not [expr {$level ? "high" : "low"}]"
+    }
+}
+
+# A bisection ends within the resolution (ps), from an ample time that
+# passes and a bracket that fails. A pulse width whose shortest pulse still
+# passes is that shortest pulse.
+proc bisection_result {row where resolution {clamped 0}} {
+    foreach key {ref pass_ok fail_ok tpass tfail} {
+        if {![dict exists $row $key]} { error "$where: no figure $key" }
+    }
+    if {[dict get $row pass_ok] != 1} { error "$where: the ample time does not pass" }
+    if {[dict get $row fail_ok] != 1} {
+        if {$clamped} { return [dict get $row tfail] }
+        error "$where: the failing bracket passes"
+    }
+    set width [expr {[dict get $row tpass] - [dict get $row tfail]}]
+    if {$width <= 0 || $width > $resolution} {
+        error "$where: bisection ended [format %.4g $width] ps wide, past $resolution ps"
+    }
+    return [dict get $row tpass]
+}
+
 # STATISTICS
 # Mean, sample standard deviation and the mean less three deviations.
 proc statistics {values} {

@@ -1,10 +1,4 @@
 # DEVICES IN PLACE
-# Extracted nets carry a suffix after a double underscore (z__label4xt1), and
-# ngspice ignores case, so nets are compared by their lower-case base name.
-proc base_net {net} {
-    regsub {__.*} $net {} base
-    return [string tolower $base]
-}
 
 proc describe {device} {
     lassign $device model gate ends

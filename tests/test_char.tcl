@@ -35,27 +35,27 @@ proc fake_run {log {netlist tests/cases/sizing_extracted.spice}} {
 
 # BISECTION
 test char-bisection-1 {a bracket of exactly 1 ps gives the passing side} -body {
-    bisection_result [bisection_row 901.0 900.0] point
+    bisection_result [bisection_row 901.0 900.0] point 1.0
 } -result 901.0
 
 test char-bisection-2 {a bracket just past 1 ps fails} -body {
-    bisection_result [bisection_row 901.001 900.0] point
+    bisection_result [bisection_row 901.001 900.0] point 1.0
 } -returnCodes error -match glob -result {point: bisection ended 1.001 ps wide, past 1.0 ps}
 
 test char-bisection-3 {an ample time that does not pass fails} -body {
-    bisection_result [bisection_row 900.5 900.0 0 1] point
+    bisection_result [bisection_row 900.5 900.0 0 1] point 1.0
 } -returnCodes error -result {point: the ample time does not pass}
 
 test char-bisection-4 {a failing bracket that passes fails a setup or hold} -body {
-    bisection_result [bisection_row 7000 -4000 1 0] point
+    bisection_result [bisection_row 7000 -4000 1 0] point 1.0
 } -returnCodes error -result {point: the failing bracket passes}
 
 test char-bisection-5 {a pulse width whose shortest pulse passes is that pulse} -body {
-    bisection_result [bisection_row 7000 2501.0 1 0] point 1
+    bisection_result [bisection_row 7000 2501.0 1 0] point 1.0 1
 } -result 2501.0
 
 test char-bisection-6 {a row without its bracket fails} -body {
-    bisection_result [dict remove [bisection_row 901 900] tfail] point
+    bisection_result [dict remove [bisection_row 901 900] tfail] point 1.0
 } -returnCodes error -result {point: no figure tfail}
 
 test char-constraint-1 {Q away from the old value before the edge fails} -body {

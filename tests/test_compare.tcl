@@ -19,27 +19,27 @@ proc kit {rise fall} {
 
 # BISECTION RESULT
 test compare-bisection-1 {a bracket just inside 1 ps gives the passing side} -body {
-    check_bisection deck [bisection_row 918.999 918.0] 1.0
+    bisection_result [bisection_row 918.999 918.0] deck 1.0
 } -result 918.999
 
 test compare-bisection-2 {a bracket just past 1 ps fails} -body {
-    check_bisection deck [bisection_row 919.001 918.0] 1.0
+    bisection_result [bisection_row 919.001 918.0] deck 1.0
 } -returnCodes error -match glob -result {deck: bisection ended 1.001 ps wide, past 1.0 ps}
 
 test compare-bisection-3 {an ample time that does not pass fails} -body {
-    check_bisection deck [bisection_row 918.5 918.0 0 1] 1.0
+    bisection_result [bisection_row 918.5 918.0 0 1] deck 1.0
 } -returnCodes error -result {deck: the ample time does not pass}
 
 test compare-bisection-4 {a failing bracket that passes fails} -body {
-    check_bisection deck [bisection_row 918.5 918.0 1 0] 1.0
+    bisection_result [bisection_row 918.5 918.0 1 0] deck 1.0
 } -returnCodes error -result {deck: the failing bracket passes}
 
 test compare-bisection-5 {a bracket in the wrong order fails} -body {
-    check_bisection deck [bisection_row 918.0 918.5] 1.0
+    bisection_result [bisection_row 918.0 918.5] deck 1.0
 } -returnCodes error -match glob -result {deck: bisection ended -0.5 ps wide*}
 
 test compare-bisection-6 {a result row without its bracket fails} -body {
-    check_bisection deck [dict create ref 542.5 pass_ok 1 fail_ok 1 tpass 918.0] 1.0
+    bisection_result [dict create ref 542.5 pass_ok 1 fail_ok 1 tpass 918.0] deck 1.0
 } -returnCodes error -result {deck: no figure tfail}
 
 # LARGER OF TWO DATA EDGES

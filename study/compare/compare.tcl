@@ -190,25 +190,18 @@ proc figure {name rows key} {
     error "$name: no figure $key"
 }
 
-proc check_level {name what value level} {
-    global vdd
-    if {abs($value - $level * $vdd) > 0.1 * $vdd} {
-        error "$name: Q is [format %.3f $value] V $what, not [expr {$level ? "high" : "low"}]"
-    }
-}
-
 proc clock_to_q_figures {run rows} {
-    check_level $run "before the rising capture" [figure $run $rows q_settled] 0
-    check_level $run "after the rising capture" [figure $run $rows q_risen] 1
-    check_level $run "after the falling capture" [figure $run $rows q_end] 0
+    check_level $run "before the rising capture" [figure $run $rows q_settled] 0 $::vdd
+    check_level $run "after the rising capture" [figure $run $rows q_risen] 1 $::vdd
+    check_level $run "after the falling capture" [figure $run $rows q_end] 0 $::vdd
     return [dict create tcq_rise [figure $run $rows tcq_rise] tcq_fall [figure $run $rows tcq_fall]]
 }
 
 # A window that starts with D high starts with Q high, and every capture
 # toggles Q.
 proc window_energy {run rows start captures} {
-    check_level $run "at the window start" [figure $run $rows q_start] $start
-    check_level $run "at the window end" [figure $run $rows q_end] [expr {($start + $captures) % 2}]
+    check_level $run "at the window start" [figure $run $rows q_start] $start $::vdd
+    check_level $run "at the window end" [figure $run $rows q_end] [expr {($start + $captures) % 2}] $::vdd
     set energy 0.0
     foreach key {e_supply e_clock e_data} {
         set energy [expr {$energy + [figure $run $rows $key]}]
@@ -217,19 +210,6 @@ proc window_energy {run rows start captures} {
 }
 
 # FIGURES
-proc check_bisection {name row resolution} {
-    foreach key {ref pass_ok fail_ok tpass tfail} {
-        if {![dict exists $row $key]} { error "$name: no figure $key" }
-    }
-    if {[dict get $row pass_ok] != 1} { error "$name: the ample time does not pass" }
-    if {[dict get $row fail_ok] != 1} { error "$name: the failing bracket passes" }
-    set width [expr {[dict get $row tpass] - [dict get $row tfail]}]
-    if {$width <= 0 || $width > $resolution} {
-        error "$name: bisection ended [format %.4g $width] ps wide, past $resolution ps"
-    }
-    return [dict get $row tpass]
-}
-
 proc larger {values} {
     set best ""
     dict for {key value} $values {
@@ -411,9 +391,9 @@ foreach cell [dict keys $cell_table] {
                 set run ${name}_${kind}_$data_edge
                 set rows [dict get $results $run]
                 set start [expr {$kind eq "setup" ? $data_edge eq "fall" : $data_edge eq "rise"}]
-                check_level $run "before the test" [figure $run $rows q_settled] $start
+                check_level $run "before the test" [figure $run $rows q_settled] $start $::vdd
                 set last [lindex $rows end]
-                dict set figures $cell ${kind}_$data_edge [check_bisection $run $last $resolution]
+                dict set figures $cell ${kind}_$data_edge [bisection_result $last $run $resolution]
                 dict set figures $cell ${kind}_reference_$data_edge [dict get $last ref]
             }
         }
