@@ -49,7 +49,6 @@ GUARDED := deflux_hd__cgdfxtn_1
 CHAR_SOURCES := char/char.tcl char/liberty.tcl char/models.tcl char/read_liberty.tcl study/runs.tcl \
 	$(wildcard char/decks/*.sp)
 
-figures = $(foreach corner,$(CORNERS),$(foreach deck,$(CHAR_DECKS),build/char/$(corner)/$(1)/$(deck)/figures.txt))
 corner_figures = $(foreach cell,$(2),$(foreach deck,$(CHAR_DECKS),build/char/$(1)/$(cell)/$(deck)/figures.txt))
 sigma_figures = $(foreach corner,$(SIGMA_CORNERS),$(foreach seed,$(SAMPLES),build/char/$(corner)/$(1)/sigma_$(seed)/figures.txt))
 
@@ -71,7 +70,7 @@ build/lib/deflux_hd__%.lib: $$(call corner_figures,$$*,$(CELLS)) $(foreach cell,
 
 verilog: build/verilog/deflux_hd.v
 
-build/verilog/deflux_hd.v: build/lib/deflux_hd__tt_025C_1v80.lib char/verilog.tcl
+build/verilog/deflux_hd.v: build/lib/deflux_hd__tt_025C_1v80.lib char/verilog.tcl char/read_liberty.tcl
 	tclsh char/verilog.tcl $< $@
 
 # THE KIT'S FLOP
