@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/deflux_hd.toml
+JOBS ?= $(shell nproc)
 
 # Signed-off cells first, so a new cell cannot hide a broken one
 CELLS := deflux_hd__cgdfxtn_1
@@ -18,10 +19,10 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all netlist layout extract liberty verilog views study unit signoff kit test clean
+.PHONY: all netlist layout extract liberty verilog views study unit signoff kit block test clean
 .DELETE_ON_ERROR:
 
-all: netlist layout extract liberty verilog kit
+all: netlist layout extract liberty verilog kit block
 
 netlist: $(NETLISTS)
 layout: $(LAYOUTS)
@@ -84,6 +85,25 @@ kit: $(KIT_LIBERTY)
 build/kit/$(KIT_CELL)__%.lib: $$(call corner_figures,$$*,$(KIT_CELL))
 	tclsh char/char.tcl liberty $* $@ kit_reference__$* $(KIT_CELL)
 
+# THE BLOCK
+# OpenROAD-flow-scripts places and routes the register bank with the
+# committed views, as a user's block would read them.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/deflux_bank/base
+BLOCK_VIEWS := $(CELLS:%=views/lef/%.lef) views/lib/deflux_hd__tt_025C_1v80.lib $(LAYOUTS)
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.gds: $(wildcard block/*.v block/*.sdc) block/config.mk $(BLOCK_VIEWS)
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	/usr/bin/time -o $(BLOCK_WORK)/time.txt -f "block flow: %e s wall, %U s user, %S s system" \
+		$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS) \
+		> $(BLOCK_WORK)/flow.log 2>&1 || { tail -40 $(BLOCK_WORK)/flow.log; exit 1; }
+	cat $(BLOCK_WORK)/time.txt
+
 # Refresh the committed views from a build
 views: $(CELLS:%=build/lef/%.lef) $(LIBERTY) build/verilog/deflux_hd.v
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
@@ -104,7 +124,6 @@ signoff: all kit
 
 # The build runs its decks in parallel. Unit tests, the study and sign-off
 # all run, and any failing fails the target.
-JOBS ?= $(shell nproc)
 
 test:
 	$(MAKE) --no-print-directory -j$(JOBS) all

@@ -48,8 +48,8 @@ Review of the plan
    * - R7
      - Yosys's dfflibmap picks the flop with fewest pins and least area, so inferred flops would map to spdfxtp_1 and the block would hold no dfxtp_1 while every check passed.
      - medium
-     - Every flop is instantiated by name, deflux_hd__* is in DONT_USE_CELLS and the block bench counts each flop type.
-     - row block_flop_instances (pending, block work)
+     - Every flop is instantiated by name, deflux_hd__* is in DONT_USE_CELLS and the block bench counts each flop type. The bench also holds the flops of the listed types to the flow's own count of sequential cells.
+     - row block_flop_instances; tests block-17, block-18 and block-30 (doc/block.rst)
    * - R8
      - xschem with the kit's xschemrc writes the top-level ``.subckt`` as a comment unless lvs_netlist is set, so LVS and extraction find no subcircuit.
      - medium
@@ -58,8 +58,8 @@ Review of the plan
    * - R9
      - A pin rule that counted vertical met1 tracks over placement phases rejected the kit's own dfxtp_1, because OpenROAD takes li1 pin access on the li1 tracks.
      - medium
-     - Count distinct horizontal met1 tracks (y = 0.51 to 2.21 um) with a legal access point on a li1 track. The rule must pass dfxtp_1 (CLK 2, D 3).
-     - row pin_tracks and its tests (pending, block work)
+     - Count distinct horizontal met1 tracks (y = 0.51 to 2.21 um) with a legal access point on a li1 track. The rule must pass dfxtp_1 (CLK 2, D 3). On li1 tracks alone the kit's D reached no track, so the check also tries the centre of a pin rect that spans fewer than three li1 tracks, as the router does. dfxtp_1 then gives CLK 2 and D 2, because D's third track is crossed by the cell's own met1 obstruction. The planned D 3 is a listed miss (test pins-1).
+     - row pin_tracks; tests pins-1 to pins-32 (doc/block.rst); the block's rows block_pin_access and block_router_violations
 
 Second review
 -------------

@@ -1,0 +1,458 @@
+#!/usr/bin/env tclsh
+
+namespace eval pin_access {
+    # Lengths are whole nanometres from here on.
+
+    # TRACKS
+    variable li1_pitch   460   ;# li1 PITCH 0.46, vertical
+    variable li1_offset  230   ;# li1 OFFSET 0.23
+    variable met1_pitch  340   ;# met1 PITCH 0.34, horizontal
+    variable met1_offset 170   ;# met1 OFFSET 0.17
+    variable grid          5   ;# MANUFACTURINGGRID 0.005
+
+    # VIAS
+    # Half sizes of the li1-to-met1 vias of sky130_fd_sc_hd.tlef. The mcon cut
+    # is 0.17 square and its li1 landing equals the cut (ENCLOSURE 0 0). Only
+    # L1M1_PR and L1M1_PR_R are tried, because L1M1_PR_M and L1M1_PR_MR repeat
+    # their met1 landings and L1M1_PR_C covers both, so it never fits where
+    # neither of them does.
+    variable cut_half 85
+    variable vias {
+        L1M1_PR   {145 115}
+        L1M1_PR_R {115 145}
+    }
+
+    # MET1 RULES
+    variable met1_space      140   ;# SPACINGTABLE, width below 3 um
+    variable met1_wide_width 3000
+    variable met1_wide_space 280   ;# SPACINGTABLE, width 3 um and over
+
+    # The hd rails are 0.48 um of met1 centred on the top and bottom edges. A
+    # landing keeps met1 spacing to them even where a LEF draws no rail.
+    variable rail_half 240
+}
+
+# LEF READER
+proc pin_access::nm {text where} {
+    if {![string is double -strict $text]} { error "$where: '$text' is not a number" }
+    return [expr {round($text * 1000)}]
+}
+
+proc pin_access::rect {line where} {
+    set number {-?[0-9]*\.?[0-9]+}
+    if {![regexp "^RECT\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s*;\$" $line -> x1 y1 x2 y2]} {
+        error "$where: unparsed RECT line '$line'"
+    }
+    set x1 [nm $x1 $where]
+    set y1 [nm $y1 $where]
+    set x2 [nm $x2 $where]
+    set y2 [nm $y2 $where]
+    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+# A cell is a dict of its width, height, pins (shapes by layer), uses and obs
+# (shapes by layer).
+proc pin_access::read_lef {path} {
+    if {![file readable $path]} { error "LEF file $path is missing" }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set cells [dict create]
+    set cell ""
+    set pin ""
+    set block ""
+    set layer ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set where "$path:$number"
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+
+        if {$cell eq ""} {
+            if {$keyword eq "MACRO"} {
+                set cell [lindex $words 1]
+                if {$cell eq ""} { error "$where: MACRO without a name" }
+                if {[dict exists $cells $cell]} { error "$where: MACRO $cell is defined twice" }
+                set data [dict create width "" height "" pins [dict create] uses [dict create] obs [dict create]]
+            }
+            continue
+        }
+
+        # PORT AND OBS SHAPES
+        if {$block ne ""} {
+            switch -- $keyword {
+                LAYER {
+                    set layer [string trimright [lindex $words 1] ";"]
+                }
+                RECT {
+                    if {$layer eq ""} { error "$where: RECT before any LAYER" }
+                    set key [expr {$block eq "port" ? [list pins $pin $layer] : [list obs $layer]}]
+                    set shapes [expr {[dict exists $data {*}$key] ? [dict get $data {*}$key] : {}}]
+                    lappend shapes [rect $line $where]
+                    dict set data {*}$key $shapes
+                }
+                END {
+                    if {[llength $words] != 1} { error "$where: unterminated [string toupper $block]" }
+                    set block ""
+                }
+                CLASS - WIDTH {}
+                default { error "$where: unparsed line '$line'" }
+            }
+            continue
+        }
+
+        # PIN HEADER
+        if {$pin ne ""} {
+            switch -- $keyword {
+                USE {
+                    dict set data uses $pin [string toupper [string trimright [lindex $words 1] ";"]]
+                }
+                PORT {
+                    set block port
+                    set layer ""
+                }
+                END {
+                    if {[lindex $words 1] ne $pin} { error "$where: unterminated PIN $pin" }
+                    set pin ""
+                }
+                PIN - MACRO {
+                    error "$where: unterminated PIN $pin"
+                }
+            }
+            continue
+        }
+
+        # MACRO BODY
+        switch -- $keyword {
+            SIZE {
+                if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]} {
+                    error "$where: unparsed SIZE line '$line'"
+                }
+                dict set data width [nm $width $where]
+                dict set data height [nm $height $where]
+            }
+            ORIGIN {
+                if {![regexp {^ORIGIN\s+(\S+)\s+(\S+)\s*;$} $line -> x y] || [nm $x $where] != 0 || [nm $y $where] != 0} {
+                    error "$where: only ORIGIN 0 0 is read"
+                }
+            }
+            PIN {
+                set pin [lindex $words 1]
+                if {$pin eq ""} { error "$where: PIN without a name" }
+                if {[dict exists $data pins $pin]} { error "$where: PIN $pin of $cell is defined twice" }
+                dict set data pins $pin [dict create]
+                dict set data uses $pin SIGNAL
+            }
+            OBS {
+                set block obs
+                set layer ""
+            }
+            MACRO {
+                error "$where: unterminated MACRO $cell"
+            }
+            END {
+                if {[lindex $words 1] ne $cell} { error "$where: unterminated MACRO $cell" }
+                if {[dict get $data width] eq ""} { error "$where: MACRO $cell has no SIZE" }
+                dict set cells $cell $data
+                set cell ""
+            }
+        }
+    }
+    if {$pin ne ""} { error "$path: unterminated PIN $pin of $cell" }
+    if {$cell ne ""} { error "$path: unterminated MACRO $cell" }
+    if {![dict size $cells]} { error "$path has no MACRO" }
+    return $cells
+}
+
+# A folder stands for every LEF file in it.
+proc pin_access::read_lefs {paths} {
+    set files {}
+    foreach path $paths {
+        if {[file isdirectory $path]} {
+            set found [lsort [glob -nocomplain -directory $path *.lef]]
+            if {![llength $found]} { error "no LEF file in $path" }
+            lappend files {*}$found
+        } else {
+            lappend files $path
+        }
+    }
+    set cells [dict create]
+    foreach path $files {
+        dict for {cell data} [read_lef $path] {
+            if {[dict exists $cells $cell]} { error "MACRO $cell is in more than one LEF" }
+            dict set cells $cell $data
+        }
+    }
+    return $cells
+}
+
+# GEOMETRY
+# True when the union of the rects holds the whole box. Each vertical slab
+# between rect edges must be covered from bottom to top, so a box that
+# straddles two touching rects counts.
+proc pin_access::covers {rects box} {
+    lassign $box xlo ylo xhi yhi
+    set cuts [list $xlo $xhi]
+    foreach shape $rects {
+        lassign $shape left bottom right top
+        foreach x [list $left $right] {
+            if {$x > $xlo && $x < $xhi} { lappend cuts $x }
+        }
+    }
+    set cuts [lsort -integer -unique $cuts]
+    foreach left [lrange $cuts 0 end-1] right [lrange $cuts 1 end] {
+        set spans {}
+        foreach shape $rects {
+            lassign $shape x1 y1 x2 y2
+            if {$x1 <= $left && $x2 >= $right} { lappend spans [list $y1 $y2] }
+        }
+        set reach $ylo
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span y1 y2
+            if {$y1 > $reach} break
+            if {$y2 > $reach} { set reach $y2 }
+        }
+        if {$reach < $yhi} { return 0 }
+    }
+    return 1
+}
+
+# Spacing at corners is the straight distance, as in DRC.
+proc pin_access::clear_of {box shapes} {
+    variable met1_space
+    variable met1_wide_width
+    variable met1_wide_space
+    lassign $box xlo ylo xhi yhi
+    foreach shape $shapes {
+        lassign $shape x1 y1 x2 y2
+        set dx [expr {max(0, $x1 - $xhi, $xlo - $x2)}]
+        set dy [expr {max(0, $y1 - $yhi, $ylo - $y2)}]
+        set space [expr {min($x2 - $x1, $y2 - $y1) >= $met1_wide_width ? $met1_wide_space : $met1_space}]
+        if {$dx * $dx + $dy * $dy < $space * $space} { return 0 }
+    }
+    return 1
+}
+
+# ACCESS POINTS
+proc pin_access::signal_pins {data} {
+    set names {}
+    dict for {pin use} [dict get $data uses] {
+        if {$use ni {POWER GROUND}} { lappend names $pin }
+    }
+    return $names
+}
+
+proc pin_access::met1_blockages {data pin} {
+    set shapes {}
+    dict for {other layers} [dict get $data pins] {
+        if {$other ne $pin && [dict exists $layers met1]} {
+            lappend shapes {*}[dict get $layers met1]
+        }
+    }
+    if {[dict exists $data obs met1]} {
+        lappend shapes {*}[dict get $data obs met1]
+    }
+    return $shapes
+}
+
+# The x positions that the detailed router tries on a pin: every li1 track,
+# and the centre of each li1 rect that spans fewer than three tracks, on the
+# manufacturing grid. The router adds that centre point itself, so a narrow
+# pin between two tracks is still reachable.
+proc pin_access::columns {li1 width} {
+    variable li1_pitch
+    variable li1_offset
+    variable grid
+    set columns {}
+    for {set x $li1_offset} {$x < $width} {incr x $li1_pitch} {
+        lappend columns $x
+    }
+    foreach shape $li1 {
+        lassign $shape left bottom right top
+        set on_track 0
+        foreach x $columns {
+            if {$x >= $left && $x <= $right} { incr on_track }
+        }
+        if {$on_track < 3} {
+            lappend columns [expr {($left + $right) / 2 / $grid * $grid}]
+        }
+    }
+    return [lsort -integer -unique $columns]
+}
+
+# Every legal via of the pin, as {x y via}, on the router's x positions and
+# met1 tracks.
+proc pin_access::access_points {data pin} {
+    variable li1_pitch
+    variable li1_offset
+    variable met1_pitch
+    variable met1_offset
+    variable cut_half
+    variable vias
+    variable met1_space
+    variable rail_half
+
+    set layers [dict get $data pins $pin]
+    if {![dict exists $layers li1]} { return {} }
+    set li1 [dict get $layers li1]
+    set blockages [met1_blockages $data $pin]
+    set width [dict get $data width]
+    set height [dict get $data height]
+    set band_low [expr {$rail_half + $met1_space}]
+    set band_high [expr {$height - $rail_half - $met1_space}]
+
+    set columns [columns $li1 $width]
+    set points {}
+    for {set y $met1_offset} {$y < $height} {incr y $met1_pitch} {
+        foreach x $columns {
+            set landing [list [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]]
+            if {![covers $li1 $landing]} continue
+            foreach {via half} $vias {
+                lassign $half half_x half_y
+                set metal [list [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
+                if {[lindex $metal 1] < $band_low || [lindex $metal 3] > $band_high} continue
+                if {[clear_of $metal $blockages]} { lappend points [list $x $y $via] }
+            }
+        }
+    }
+    return $points
+}
+
+proc pin_access::tracks {data pin} {
+    set rows {}
+    foreach point [access_points $data $pin] {
+        lappend rows [lindex $point 1]
+    }
+    return [lsort -integer -unique $rows]
+}
+
+# Ports of every subcircuit in SPICE netlists, continuation lines joined
+proc pin_access::netlist_ports {paths} {
+    set ports [dict create]
+    foreach path $paths {
+        if {![file readable $path]} { error "netlist $path is missing" }
+        set handle [open $path]
+        set text [regsub -all {\n\+} [read $handle] " "]
+        close $handle
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+                set names {}
+                foreach word [regexp -all -inline {\S+} $rest] {
+                    if {[string first = $word] >= 0} break
+                    lappend names $word
+                }
+                dict set ports $name $names
+            }
+        }
+    }
+    if {![dict size $ports]} { error "no subcircuit in [join $paths {, }]" }
+    return $ports
+}
+
+# The LEF must carry exactly the ports of the cell's circuit, so no port
+# escapes the count.
+proc pin_access::check_ports {name data ports} {
+    if {![dict exists $ports $name]} { error "cell $name has no subcircuit in the netlists" }
+    set circuit [lsort [dict get $ports $name]]
+    set drawn [lsort [dict keys [dict get $data pins]]]
+    if {$circuit ne $drawn} {
+        error "LEF pins of $name ([join $drawn { }]) differ from its circuit's ports ([join $circuit { }])"
+    }
+}
+
+proc pin_access::microns {length} {
+    return [string trimright [string trimright [format %.3f [expr {$length / 1000.0}]] 0] .]
+}
+
+# REPORT
+proc pin_access::report {paths {names {}} {show_points 0} {netlists {}}} {
+    set cells [read_lefs $paths]
+    if {![llength $names]} { set names [dict keys $cells] }
+    foreach name $names {
+        if {![dict exists $cells $name]} { error "cell $name is in none of the LEF files" }
+    }
+    if {[llength $netlists]} {
+        set ports [netlist_ports $netlists]
+        foreach name $names {
+            check_ports $name [dict get $cells $name] $ports
+        }
+    }
+
+    set text ""
+    set least ""
+    foreach name $names {
+        set data [dict get $cells $name]
+        foreach pin [signal_pins $data] {
+            set points [access_points $data $pin]
+            set rows {}
+            foreach point $points {
+                lassign $point x y via
+                lappend rows $y
+                if {$show_points} { append text "# $name $pin x [microns $x] y [microns $y] $via\n" }
+            }
+            set rows [lsort -integer -unique $rows]
+            set values {}
+            foreach y $rows { lappend values [microns $y] }
+            if {![llength $values]} { set values none }
+            append text "# $name $pin tracks at y = [join $values {, }]\n"
+            append text "tracks_${name}_$pin = [llength $rows]\n"
+            if {$least eq "" || [llength $rows] < $least} { set least [llength $rows] }
+        }
+    }
+    if {$least eq ""} { error "no signal pin in [join $names {, }]" }
+    append text "min_tracks = $least\n"
+    return $text
+}
+
+# COMMAND LINE
+if {![info exists argv0] || [file tail $argv0] ne "pin_access.tcl"} return
+
+set names {}
+set netlists {}
+set show_points 0
+set paths {}
+set arguments $argv
+while {[llength $arguments]} {
+    set arguments [lassign $arguments word]
+    switch -glob -- $word {
+        --cells {
+            if {![llength $arguments]} {
+                puts stderr "pin_access: --cells needs a list of cells"
+                exit 1
+            }
+            set arguments [lassign $arguments list]
+            set names [split $list ,]
+            if {"" in $names} {
+                puts stderr "pin_access: empty name in --cells $list"
+                exit 1
+            }
+        }
+        --ports {
+            if {![llength $arguments]} {
+                puts stderr "pin_access: --ports needs a netlist"
+                exit 1
+            }
+            set arguments [lassign $arguments netlist]
+            lappend netlists $netlist
+        }
+        --points { set show_points 1 }
+        -* {
+            puts stderr "pin_access: unknown option $word"
+            exit 1
+        }
+        default { lappend paths $word }
+    }
+}
+if {![llength $paths]} {
+    puts stderr "usage: pin_access.tcl \[--cells A,B\] \[--ports NETLIST\] \[--points\] LEF-or-folder..."
+    exit 1
+}
+if {[catch {pin_access::report $paths $names $show_points $netlists} text]} {
+    puts stderr "pin_access: $text"
+    exit 1
+}
+puts -nonewline $text

@@ -8,7 +8,7 @@ The cells save clock power in blocks whose registers mostly hold their value. Th
 
 | Cell | Function | Clock | State |
 |---|---|---|---|
-| deflux_hd__cgdfxtn_1 | clock-gated pulse-triggered D flop | falling CLK_N | 29 sites, DRC and LVS clean, Liberty at four corners; benches open |
+| deflux_hd__cgdfxtn_1 | clock-gated pulse-triggered D flop | falling CLK_N | 29 sites, DRC and LVS clean, Liberty at four corners, routed in the block; benches open |
 
 The other cells of the specification are listed in signoff/pending until they are built.
 
@@ -25,25 +25,29 @@ Add the committed views to the flow beside the kit's own:
 
 In OpenROAD-flow-scripts these go into ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The first three corners carry the names of the hd Liberty files, so each of our libraries is read beside the kit's of the same corner. The kit ships no fs library. Instantiate our flops by name and put deflux_hd__* into DONT_USE_CELLS, because Yosys would otherwise map inferred flops onto them.
 
-The pulse flops hold D for about as long as their pulse lasts, about 0.42 ns at tt_025C_1v80 for deflux_hd__cgdfxtn_1, which is longer than the clock to Q of sky130_fd_sc_hd__dfxtp_1. Paths from a dfxtp_1 straight into one of our D pins need hold buffers.
+The pulse flops hold D for about as long as their pulse lasts, about 0.42 ns at tt_025C_1v80 for deflux_hd__cgdfxtn_1, which is longer than the clock to Q of sky130_fd_sc_hd__dfxtp_1. Paths from a dfxtp_1 straight into one of our D pins need hold buffers when both flops take the same clock edge. In the project's block, where the gated flops take the falling edge of the dfxtp_1 clock, the tightest hold is a gated flop's own feedback through one mux, met by 0.05 ns at tt_025C_1v80.
+
+Every signal pin of our cells reaches at least two horizontal met1 tracks with a legal via, as `tclsh layout/pin_access.tcl views/lef` counts them, and the block in block/ routes at 87% utilisation with no pin-access or router violation (doc/block.rst).
 
 ## Building and testing
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem schematics, runs the Magic layout scripts (GDS and LEF), extracts every cell with `signoff extract`, characterises it at the four corners (build/lib), writes the Verilog, and characterises sky130_fd_sc_hd__dfxtp_1 for the reference check (build/kit). Use `make -j` |
+| `make` | netlists the xschem schematics, runs the Magic layout scripts (GDS and LEF), extracts every cell with `signoff extract`, characterises it at the four corners (build/lib), writes the Verilog, characterises sky130_fd_sc_hd__dfxtp_1 for the reference check (build/kit) and routes the block (build/block). Use `make -j` |
 | `make test` | builds everything, runs the unit tests (`tests/run.tcl`), the study, `signoff run signoff/deflux_hd.toml` and `signoff run signoff/kit_reference.toml` |
+| `make block` | places and routes the register bank of block/ with OpenROAD-flow-scripts into build/block (part of `make`) |
 | `make study` | the sizing study of deflux_hd__cgdfxtn_1 and its comparison with sky130_fd_sc_hd__dfxtp_1 (doc/cgdfxtn_1.rst) |
 | `make views` | copies the built LEF, Liberty and Verilog into views/ after a change |
 
-The build needs xschem, Magic, Netgen, ngspice, KLayout and the sky130A PDK under PDK_ROOT (default /opt/pdk). It also needs `signoff`, the sign-off command installed on the project's machines. It judges DRC, abutment, LVS, extraction, LEF, originality, the logic and Liberty checks and the specification's rows, and the library is signed off only when the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run` installs the system packages, runs `make test` with an empty HOME and prints the open items and the run's time.
+The build needs xschem, Magic, Netgen, ngspice, KLayout, OpenROAD and Yosys, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) and the sky130A PDK under PDK_ROOT (default /opt/pdk). It also needs `signoff`, the sign-off command installed on the project's machines. It judges DRC, abutment, LVS, extraction, LEF, originality, the logic and Liberty checks and the specification's rows, and the library is signed off only when the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run` installs the system packages, runs `make test` with an empty HOME and prints the open items and the run's time.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/FAMILY/ | xschem schematic and symbol, and the Magic Tcl layout script of each cell |
-| layout/ | shared Magic procedures for the hd template |
+| layout/ | shared Magic procedures for the hd template, and the pin-access check |
+| block/ | RTL, constraints, flow configuration and bench of the routed block (doc/block.rst) |
 | views/ | committed LEF, Liberty and Verilog, equal to rebuilt ones |
 | char/ | the characteriser, its deck templates and the Verilog writer (doc/characterisation.rst) |
 | signoff/ | the sign-off configurations (the library, and dfxtp_1 against the kit), the locked limits and the pending list |
