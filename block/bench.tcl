@@ -8,15 +8,26 @@ namespace eval block {
 }
 
 # FLOW REPORTS
-# The pin-access summary of the detailed router and the violation count of
-# its last iteration. The log must reach the end of detailed routing.
+# The pin-access summaries of the detailed router and the violation count of
+# its last iteration. The flow routes again after antenna repair, and each
+# pass prints its own summary, so the worst pass counts. The log must reach
+# the end of detailed routing.
 proc block::route_figures {text} {
-    set no_access 0
+    set passes {}
     foreach key {stdCellPinNoAp macroNoAp} {
-        if {![regexp -line "^#$key\\s*=\\s*(\\d+)\\s*\$" $text -> count]} {
+        set counts [regexp -all -inline -line "^#$key\\s*=\\s*(\\d+)\\s*\$" $text]
+        if {![llength $counts]} {
             error "route log: no #$key line in the pin-access summary"
         }
-        incr no_access $count
+        lappend passes [lmap {line count} $counts {set count}]
+    }
+    lassign $passes cells macros
+    if {[llength $cells] != [llength $macros]} {
+        error "route log: [llength $cells] standard-cell and [llength $macros] macro pin-access lines"
+    }
+    set no_access 0
+    foreach cell $cells macro $macros {
+        set no_access [expr {max($no_access, $cell + $macro)}]
     }
     set counts [regexp -all -inline -line {^\[INFO DRT-0199\]\s+Number of violations = (\S+)\.$} $text]
     if {![llength $counts]} { error "route log: no violation count" }

@@ -84,42 +84,45 @@ The block bench (block/bench.tcl) reads the route log, the router's DRC report, 
 Pin access
 ----------
 
-The user's rule is that every pin can be reached from at least two met1 tracks. layout/pin_access.tcl counts, for each signal pin in the LEF files, the horizontal met1 tracks (y = 0.51 to 2.21 um, pitch 0.34 um) that hold at least one legal li1-to-met1 via. A via is legal when its mcon lies inside the pin's li1 and its met1 landing, in either orientation of the technology LEF's L1M1 vias, keeps met1 spacing to every other pin's met1, to the met1 obstructions and to the 0.48 um rails. The via centres are those that the detailed router tries: every li1 track (x = 0.23 + 0.46 k um) and, for a pin rect that spans fewer than three li1 tracks, the centre of the rect. The router adds that centre point itself. The check also requires the LEF's pins to be exactly the ports of the cell's circuit.
+The user's rule is that every pin can be reached from at least two met1 tracks. The pins bench (``tclsh layout/pin_access.tcl --router --ports NETLIST views/lef``) counts, for each signal pin of each cell, the horizontal met1 tracks (y = 0.51 to 2.21 um, pitch 0.34 um) that reach it, in two ways, and the row pin_tracks takes the lesser count of the least pin.
+
+- **Geometry.** A via is legal when its mcon lies inside the pin's li1 and its met1 landing, in either orientation of the technology LEF's L1M1 vias, keeps met1 spacing to every other pin's met1, to the met1 obstructions and to the 0.48 um rails. The via centres are those that the detailed router tries in each li1 rect of the pin: every li1 track (x = 0.23 + 0.46 k um) and, for a rect that spans fewer than three li1 tracks, its centre, each paired only with met1 tracks inside that rect. The LEF's rects stand in for the router's maximal rects.
+- **The router.** OpenROAD's pin access runs on every cell alone in each of the four orientations (layout/router_access.tcl and router_access.py, one thread). A pin's count is the number of distinct met1 tracks among the access points that the router keeps, least over the orientations. The router stops once it holds enough cheap points, so it can keep fewer tracks than the geometry allows, and a cell whose pins block each other stops it with DRT-0085, which fails the bench.
+
+The bench also requires the LEF's pins to be exactly the ports of the cell's circuit, read from the extracted netlist that signoff hands it.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Pin
-     - Tracks
-     - y (um)
+     - Geometry
+     - Router
    * - deflux_hd__cgdfxtn_1
      - CLK_N
+     - 2 (1.19, 1.53)
      - 2
-     - 1.19, 1.53
    * -
      - D
+     - 2 (1.19, 1.53)
      - 2
-     - 1.19, 1.53
    * -
      - Q
      - 6
-     - 0.51 to 2.21
+     - 6
    * - sky130_fd_sc_hd__dfxtp_1
      - CLK
+     - 2 (1.19, 1.53)
      - 2
-     - 1.19, 1.53
    * -
      - D
+     - 2 (0.85, 1.19)
      - 2
-     - 0.85, 1.19
    * -
      - Q
-     - 5
-     - all but 1.53
+     - 4
+     - 3
 
-The plan gave the kit's D three tracks. Its third track, y = 1.53, is crossed by the cell's own met1 obstruction (0.965 1.460 4.965 1.600), so a via there would short to it, and the check gives 2. Test pins-1 keeps the planned figure and is listed as a miss in tests/misses. Test pins-22 holds the figure that the check gives. With vias on the li1 tracks alone, the kit's D would reach no track at all, because neither track 1.15 nor 1.61 holds the 0.17 um mcon inside its 0.28 um pin.
+The plan gave the kit's D three tracks. Its third track, y = 1.53, is crossed by the cell's own met1 obstruction (0.965 1.460 4.965 1.600), so a via there would short to it, and both counts give 2. Test pins-1 keeps the planned figure and is listed as a miss in tests/misses. Tests pins-22 and pins-34 hold the figures that the two counts give. With vias on the li1 tracks alone, the kit's D would reach no track at all, because neither track 1.15 nor 1.61 holds the 0.17 um mcon inside its 0.28 um pin.
 
-A ``pin_access`` run of OpenROAD 26Q2 on a two-row placement of dfxtp_1 and deflux_hd__cgdfxtn_1 put the preferred access point of the kit's D at x = 1.51 um and y = 0.85 um in the cell, the centre of the pin on one of the two tracks that the check counts.
-
-The check reads the LEF, not the router, so the block remains the final word. Neighbouring cells' met1, mcon spacing between two vias and the met1 minimum area of a bare landing are not checked.
+The two counts differ in both directions on small test cells, which is why the lesser is taken. A T-shaped pin (tests/cases/pins_tee.lef) has two tracks by geometry and one at the router, which holds three points on its lower track and looks no further. A pin 5 nm short of its second track (pins_one) has one by geometry and two at the router, which lets li1 extend beyond the pin. The geometric count never checks that the pins of one cell can be reached together (pins_pair, which only the router rejects), nor neighbouring cells' met1, mcon spacing between two vias or the met1 minimum area of a bare landing. The block remains the final word.

@@ -58,8 +58,8 @@ Review of the plan
    * - R9
      - A pin rule that counted vertical met1 tracks over placement phases rejected the kit's own dfxtp_1, because OpenROAD takes li1 pin access on the li1 tracks.
      - medium
-     - Count distinct horizontal met1 tracks (y = 0.51 to 2.21 um) with a legal access point on a li1 track. The rule must pass dfxtp_1 (CLK 2, D 3). On li1 tracks alone the kit's D reached no track, so the check also tries the centre of a pin rect that spans fewer than three li1 tracks, as the router does. dfxtp_1 then gives CLK 2 and D 2, because D's third track is crossed by the cell's own met1 obstruction. The planned D 3 is a listed miss (test pins-1).
-     - row pin_tracks; tests pins-1 to pins-32 (doc/block.rst); the block's rows block_pin_access and block_router_violations
+     - Count distinct horizontal met1 tracks (y = 0.51 to 2.21 um) with a legal access point on a li1 track. The rule must pass dfxtp_1 (CLK 2, D 3). On li1 tracks alone the kit's D reached no track, so the check also tries the centre of a pin rect that spans fewer than three li1 tracks, as the router does. dfxtp_1 then gives CLK 2 and D 2, because D's third track is crossed by the cell's own met1 obstruction. The planned D 3 is a listed miss (test pins-1). The review below added the router's own count.
+     - row pin_tracks; tests pins-1 to pins-42 (doc/block.rst); the block's rows block_pin_access and block_router_violations
 
 Second review
 -------------
@@ -164,3 +164,45 @@ After the first layout landed, the changed parts of the plan had one fresh revie
      - row spdfxtp_1_static and the spdfxtp study (open in signoff/pending, spdfxtp_1 not built yet)
 
 None of these fixes relaxed a requirement of the specification.
+
+Review of the pin rule and the block
+------------------------------------
+
+The change to the pin rule above (the centre positions) and the first routed block had one fresh review. The reviewer ran OpenROAD's pin access on single cells in all four orientations, with and without its early stop, and fed edited route logs to the block bench. On deflux_hd__cgdfxtn_1 the router kept the same tracks as the check in every orientation. Five faults were shown on other shapes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The centre of one li1 rect was tried anywhere in the pin. A pad with a stem between two met1 obstructions got a second track from the pad's centre on the stem, where the router finds one.
+     - medium
+     - Fixed. Positions are made for each li1 rect and paired only with met1 tracks inside it.
+     - test pins-37 (pins_stem.lef gives 1)
+   * - P2
+     - The router stops once it holds three cheap access points, so a T-shaped pin that the geometry reaches from two tracks is reached from one. The kit's dfxtp_1 Q keeps 3 tracks at the router against 5 by geometry.
+     - medium
+     - The pins bench also runs the router's pin access on every cell in the four orientations and counts the tracks of the points that it keeps. The row takes the lesser of the two counts.
+     - tests pins-33 to pins-36 and pins-42; row pin_tracks
+   * - P3
+     - Tracks were counted pin by pin, so two pins of one cell that block each other both passed with 2, while the router stops with DRT-0085.
+     - medium
+     - The router's count fails the bench on such a cell. The geometric count alone still does not check the pins together.
+     - test pins-38 (pins_pair.lef)
+   * - P4
+     - The geometric count is stricter than the router in places, because it keeps the mcon's li1 inside the pin and tries no half-track or edge positions. The kit's Q reaches 1.53 at the router through an edge position.
+     - low
+     - Kept, because the row takes the lesser count and the strict reading never passes a pin that the router cannot reach. The difference is stated in doc/block.rst.
+     - test pins-36 (pins_one: 1 by geometry, 2 at the router)
+   * - P5
+     - The block bench read the first pin-access summary of the route log, and the flow routes again after antenna repair, so a second pass with pins lacking access would pass.
+     - low
+     - Fixed. Every summary is read and the worst pass counts.
+     - tests block-32 and block-33
+
+The reviewer found the utilisation figure sound: about 10 points of it are the flow's port buffers, and the core more than 10 um inside its edge is at 88%. The reviewer did not run pin access on cells beside their real neighbours in the block, nor a whole flow with the shapes of P1 to P3.

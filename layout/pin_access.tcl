@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 
 namespace eval pin_access {
+    variable here [file dirname [file normalize [info script]]]
+
     # Lengths are whole nanometres from here on.
 
     # TRACKS
@@ -259,27 +261,21 @@ proc pin_access::met1_blockages {data pin} {
     return $shapes
 }
 
-# The x positions that the detailed router tries on a pin: every li1 track,
-# and the centre of each li1 rect that spans fewer than three tracks, on the
-# manufacturing grid. The router adds that centre point itself, so a narrow
-# pin between two tracks is still reachable.
-proc pin_access::columns {li1 width} {
+# The positions that the detailed router tries in one li1 rect: every li1
+# track in it, and its centre on the manufacturing grid when it spans fewer
+# than three tracks. The router pairs a rect's positions only with points
+# inside that rect. The LEF's rects stand in for the router's maximal rects.
+proc pin_access::columns {shape width} {
     variable li1_pitch
     variable li1_offset
     variable grid
+    lassign $shape left bottom right top
     set columns {}
     for {set x $li1_offset} {$x < $width} {incr x $li1_pitch} {
-        lappend columns $x
+        if {$x >= $left && $x <= $right} { lappend columns $x }
     }
-    foreach shape $li1 {
-        lassign $shape left bottom right top
-        set on_track 0
-        foreach x $columns {
-            if {$x >= $left && $x <= $right} { incr on_track }
-        }
-        if {$on_track < 3} {
-            lappend columns [expr {($left + $right) / 2 / $grid * $grid}]
-        }
+    if {[llength $columns] < 3} {
+        lappend columns [expr {($left + $right) / 2 / $grid * $grid}]
     }
     return [lsort -integer -unique $columns]
 }
@@ -305,10 +301,12 @@ proc pin_access::access_points {data pin} {
     set band_low [expr {$rail_half + $met1_space}]
     set band_high [expr {$height - $rail_half - $met1_space}]
 
-    set columns [columns $li1 $width]
     set points {}
-    for {set y $met1_offset} {$y < $height} {incr y $met1_pitch} {
-        foreach x $columns {
+    foreach shape $li1 {
+        lassign $shape left bottom right top
+        foreach x [columns $shape $width] {
+        for {set y $met1_offset} {$y < $height} {incr y $met1_pitch} {
+            if {$y < $bottom || $y > $top} continue
             set landing [list [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]]
             if {![covers $li1 $landing]} continue
             foreach {via half} $vias {
@@ -318,8 +316,9 @@ proc pin_access::access_points {data pin} {
                 if {[clear_of $metal $blockages]} { lappend points [list $x $y $via] }
             }
         }
+        }
     }
-    return $points
+    return [lsort -integer -index 1 [lsort -integer -index 0 [lsort -unique $points]]]
 }
 
 proc pin_access::tracks {data pin} {
@@ -369,7 +368,7 @@ proc pin_access::microns {length} {
 }
 
 # REPORT
-proc pin_access::report {paths {names {}} {show_points 0} {netlists {}}} {
+proc pin_access::report {paths {names {}} {show_points 0} {netlists {}} {router 0}} {
     set cells [read_lefs $paths]
     if {![llength $names]} { set names [dict keys $cells] }
     foreach name $names {
@@ -382,8 +381,12 @@ proc pin_access::report {paths {names {}} {show_points 0} {netlists {}}} {
         }
     }
 
+    if {$router} { set routed [router_tracks $paths $names] }
+
     set text ""
     set least ""
+    set geometric ""
+    set router_least ""
     foreach name $names {
         set data [dict get $cells $name]
         foreach pin [signal_pins $data] {
@@ -400,12 +403,123 @@ proc pin_access::report {paths {names {}} {show_points 0} {netlists {}}} {
             if {![llength $values]} { set values none }
             append text "# $name $pin tracks at y = [join $values {, }]\n"
             append text "tracks_${name}_$pin = [llength $rows]\n"
-            if {$least eq "" || [llength $rows] < $least} { set least [llength $rows] }
+            set count [llength $rows]
+            if {$geometric eq "" || $count < $geometric} { set geometric $count }
+            if {$router} {
+                if {![dict exists $routed $name $pin]} { error "router pin access: no figure for $name $pin" }
+                set by_router [dict get $routed $name $pin]
+                append text "router_tracks_${name}_$pin = $by_router\n"
+                if {$router_least eq "" || $by_router < $router_least} { set router_least $by_router }
+                set count [expr {min($count, $by_router)}]
+            }
+            if {$least eq "" || $count < $least} { set least $count }
         }
     }
     if {$least eq ""} { error "no signal pin in [join $names {, }]" }
+    if {$router} {
+        append text "geometric_min_tracks = $geometric\n"
+        append text "router_min_tracks = $router_least\n"
+    }
     append text "min_tracks = $least\n"
     return $text
+}
+
+# THE ROUTER'S OWN ACCESS
+# OpenROAD's pin access places each cell alone in every orientation, and a
+# pin's count is its distinct met1 tracks among the access points that the
+# router keeps, least over the orientations. The router stops looking once it
+# holds enough points, so it can keep fewer tracks than the geometry allows.
+proc pin_access::router_tracks {paths names} {
+    global env
+    set lefs {}
+    foreach path $paths {
+        if {[file isdirectory $path]} {
+            lappend lefs {*}[lsort [glob -nocomplain -directory $path *.lef]]
+        } else {
+            lappend lefs [file normalize $path]
+        }
+    }
+    set flow [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
+    variable here
+    set work [exec mktemp -d]
+    set counts [dict create]
+    try {
+        foreach orient {R0 MX MY R180} {
+            set odb [file join $work $orient.odb]
+            set log [file join $work $orient.log]
+            if {[catch {exec env FLOW_HOME=$flow ROUTER_ODB=$odb ROUTER_ORIENT=$orient \
+                    ROUTER_LEFS=[lmap lef $lefs {file normalize $lef}] ROUTER_CELLS=$names \
+                    openroad -no_init -no_splash -threads 1 -exit [file join $here router_access.tcl] \
+                    > $log 2>@1} message]} {
+                set text [expr {[file exists $log] ? [slurp_file $log] : ""}]
+                set failure [lsearch -inline -regexp [split $text \n] {ERROR|Error}]
+                error "router pin access in $orient failed: [expr {$failure ne "" ? $failure : $message}]"
+            }
+            set stored 0
+            foreach key {stdCellValidViaAp stdCellValidPlanarAp} {
+                if {![regexp -line "^#$key\\s*=\\s*(\\d+)\\s*\$" [slurp_file $log] -> count]} {
+                    error "router pin access in $orient: no #$key line"
+                }
+                incr stored $count
+            }
+            set output [exec env ROUTER_ODB=$odb ROUTER_POINTS=$stored \
+                openroad -python -no_init -no_splash -exit [file join $here router_access.py] 2>@1]
+            set counts [fewer_tracks $counts [router_rows $output $orient]]
+        }
+    } finally {
+        file delete -force $work
+    }
+    return $counts
+}
+
+# Each pin keeps the fewer of its on-track counts, old and new. Points off
+# the met1 tracks do not count.
+proc pin_access::fewer_tracks {counts rows} {
+    variable met1_pitch
+    variable met1_offset
+    dict for {cell pins} $rows {
+        dict for {pin values} $pins {
+            set count 0
+            foreach y $values {
+                if {($y - $met1_offset) % $met1_pitch == 0} { incr count }
+            }
+            if {![dict exists $counts $cell $pin] || $count < [dict get $counts $cell $pin]} {
+                dict set counts $cell $pin $count
+            }
+        }
+    }
+    return $counts
+}
+
+proc pin_access::slurp_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Lines "access CELL ORIENT PIN Y..." up to "access end"
+proc pin_access::router_rows {text orient} {
+    set rows [dict create]
+    set ended 0
+    foreach line [split $text \n] {
+        if {$line eq "access end"} {
+            set ended 1
+        } elseif {[string match "access *" $line]} {
+            set words [lrange [split [string trim $line]] 1 end]
+            lassign $words cell placed pin
+            set values [lrange $words 3 end]
+            foreach value $values {
+                if {![string is integer -strict $value]} { error "router pin access: unparsed line '$line'" }
+            }
+            if {$pin eq ""} { error "router pin access: unparsed line '$line'" }
+            dict set rows $cell $pin $values
+        } elseif {[string match "Traceback*" $line]} {
+            error "router pin access in $orient: the reader failed"
+        }
+    }
+    if {!$ended} { error "router pin access in $orient: output ended early" }
+    return $rows
 }
 
 # COMMAND LINE
@@ -414,6 +528,7 @@ if {![info exists argv0] || [file tail $argv0] ne "pin_access.tcl"} return
 set names {}
 set netlists {}
 set show_points 0
+set router 0
 set paths {}
 set arguments $argv
 while {[llength $arguments]} {
@@ -440,6 +555,7 @@ while {[llength $arguments]} {
             lappend netlists $netlist
         }
         --points { set show_points 1 }
+        --router { set router 1 }
         -* {
             puts stderr "pin_access: unknown option $word"
             exit 1
@@ -448,10 +564,10 @@ while {[llength $arguments]} {
     }
 }
 if {![llength $paths]} {
-    puts stderr "usage: pin_access.tcl \[--cells A,B\] \[--ports NETLIST\] \[--points\] LEF-or-folder..."
+    puts stderr "usage: pin_access.tcl \[--cells A,B\] \[--ports NETLIST\] \[--router\] \[--points\] LEF-or-folder..."
     exit 1
 }
-if {[catch {pin_access::report $paths $names $show_points $netlists} text]} {
+if {[catch {pin_access::report $paths $names $show_points $netlists $router} text]} {
     puts stderr "pin_access: $text"
     exit 1
 }

@@ -45,6 +45,18 @@ test block-4 {a macro pin with no access point is counted too} -body {
     dict get [block::route_figures [edited $route "#macroNoAp             = 0" "#macroNoAp             = 2"]] no_access
 } -result 2
 
+test block-32 {the worse of two routing passes counts whichever comes first} -body {
+    set first [edited $route "#stdCellPinNoAp        = 0" "#stdCellPinNoAp        = 2"]
+    set second "$route\n#stdCellPinNoAp        = 2\n#macroNoAp             = 0\n"
+    append second {[INFO DRT-0198] Complete detail routing.}
+    list [dict get [block::route_figures "$first\n#stdCellPinNoAp        = 0\n#macroNoAp             = 0\n"] no_access] \
+        [dict get [block::route_figures $second] no_access]
+} -result {2 2}
+
+test block-33 {a pass with a standard-cell line but no macro line fails} -body {
+    block::route_figures "$route\n#stdCellPinNoAp        = 0\n"
+} -returnCodes error -result {route log: 2 standard-cell and 1 macro pin-access lines}
+
 test block-5 {a log without the pin-access summary fails} -body {
     block::route_figures [edited $route "#stdCellPinNoAp" "#stdCellPinsWithoutAp"]
 } -returnCodes error -result {route log: no #stdCellPinNoAp line in the pin-access summary}

@@ -67,11 +67,11 @@ test pins-23 {a pin between two li1 tracks is reached at its centre} -body {
 } -result 460
 
 test pins-24 {a rect over three li1 tracks gets no centre position} -body {
-    pin_access::columns {{145 1000 1195 1400}} 1380
+    pin_access::columns {145 1000 1195 1400} 1380
 } -result {230 690 1150}
 
 test pins-25 {a rect over two li1 tracks gets its centre position too} -body {
-    pin_access::columns {{145 1000 735 1400}} 920
+    pin_access::columns {145 1000 735 1400} 920
 } -result {230 440 690}
 
 # VIAS AND SPACING
@@ -164,6 +164,60 @@ test pins-31 {a missing netlist fails} -body {
 test pins-32 {our cell's LEF carries the ports of its schematic} -body {
     pin_access::report views/lef {} 0 build/spice/deflux_hd__cgdfxtn_1.spice
 } -match glob -result {*min_tracks = 2*}
+
+# THE ROUTER'S OWN ACCESS
+proc router {args} {
+    set text [pin_access::report {*}$args]
+    set figures {}
+    foreach name {geometric_min_tracks router_min_tracks min_tracks} {
+        regexp -line "^$name = (\\d+)\$" $text -> value
+        lappend figures $value
+    }
+    return $figures
+}
+
+test pins-33 {the router keeps two tracks for CLK_N and D and six for Q of our cell} -body {
+    pin_access::router_tracks views/lef deflux_hd__cgdfxtn_1
+} -result {deflux_hd__cgdfxtn_1 {CLK_N 2 D 2 Q 6}}
+
+test pins-34 {the router keeps two tracks for the kit's CLK and D and three for Q} -body {
+    pin_access::router_tracks {} sky130_fd_sc_hd__dfxtp_1
+} -result {sky130_fd_sc_hd__dfxtp_1 {D 2 Q 3 CLK 2}}
+
+test pins-35 {a tee pin that the geometry credits with two tracks keeps one at the router} -body {
+    router tests/cases/pins_tee.lef {} 0 {} 1
+} -result {2 1 1}
+
+test pins-36 {a pin that the geometry gives one track and the router two counts one} -body {
+    router tests/cases/pins_tracks.lef pins_one 0 {} 1
+} -result {1 2 1}
+
+test pins-37 {a stem pin gets only its own rect's positions} -body {
+    list [least tests/cases/pins_stem.lef] [router tests/cases/pins_stem.lef {} 0 {} 1]
+} -result {1 {1 1 1}}
+
+test pins-38 {two pins that block each other fail at the router} -body {
+    router tests/cases/pins_pair.lef {} 0 {} 1
+} -returnCodes error -match glob -result {router pin access in R0 failed: *DRT-0085*}
+
+test pins-39 {router output without its end fails} -body {
+    pin_access::router_rows "access cell R0 A 1190 1530\n" R0
+} -returnCodes error -result {router pin access in R0: output ended early}
+
+test pins-40 {a garbled router line fails} -body {
+    pin_access::router_rows "access cell R0 A 1190 x\naccess end\n" MX
+} -returnCodes error -result {router pin access: unparsed line 'access cell R0 A 1190 x'}
+
+test pins-41 {a pin that the router reaches nowhere counts zero} -body {
+    pin_access::router_rows "access cell R0 A\naccess end\n" R0
+} -result {cell {A {}}}
+
+test pins-42 {the orientation with fewer tracks sets the count whichever comes first} -body {
+    set two {cell {A {1190 1530}}}
+    set one {cell {A {1190 1360}}}
+    list [pin_access::fewer_tracks [pin_access::fewer_tracks {} $two] $one] \
+        [pin_access::fewer_tracks [pin_access::fewer_tracks {} $one] $two]
+} -result {{cell {A 1}} {cell {A 1}}}
 
 # COMMAND LINE
 test pins-19 {the command line prints min_tracks last and exits 0} -body {
