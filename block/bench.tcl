@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root study runs.tcl]
+source [file join $root char models.tcl]
 
 namespace eval block {
     variable design deflux_bank
@@ -95,21 +96,13 @@ proc block::tally_figures {text} {
     return [dict create core $core area $area masters $masters routed $routed]
 }
 
-# Ports of every subcircuit, continuation lines joined. The supply ports are
-# the template's and need no route of their own.
-proc block::signal_ports {text} {
+# Signal ports of each cell's circuit. The supply ports are the template's
+# and need no route of their own.
+proc block::signal_ports {text types} {
     set ports [dict create]
-    foreach line [split [regsub -all {\n\+} $text " "] \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
-            set names {}
-            foreach word [regexp -all -inline {\S+} $rest] {
-                if {[string first = $word] >= 0} break
-                if {$word ni {VPWR VGND VPB VNB}} { lappend names $word }
-            }
-            dict set ports $name $names
-        }
+    foreach type $types {
+        dict set ports $type [lsearch -all -inline -not -regexp [subckt_ports $text $type] {^(VPWR|VGND|VPB|VNB)$}]
     }
-    if {![dict size $ports]} { error "netlist: no subcircuit" }
     return $ports
 }
 
@@ -159,11 +152,8 @@ proc block::figures {route drc report tally types netlist} {
         error "utilisation [format %.2f $utilisation]% from the database, $reported% in the flow's report"
     }
 
-    set ports [signal_ports $netlist]
     set library [lrange $types 0 end-1]
-    foreach type $library {
-        if {![dict exists $ports $type]} { error "netlist: no subcircuit $type" }
-    }
+    set ports [signal_ports $netlist $library]
     set unrouted [unrouted_pins $tally $ports $library]
     set no_access [dict get $route no_access]
 

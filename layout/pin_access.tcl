@@ -2,6 +2,8 @@
 
 namespace eval pin_access {
     variable here [file dirname [file normalize [info script]]]
+    source [file join $here .. char models.tcl]
+    source [file join $here .. study runs.tcl]
 
     # Lengths are whole nanometres from here on.
 
@@ -329,34 +331,20 @@ proc pin_access::tracks {data pin} {
     return [lsort -integer -unique $rows]
 }
 
-# Ports of every subcircuit in SPICE netlists, continuation lines joined
-proc pin_access::netlist_ports {paths} {
-    set ports [dict create]
+# The netlists' text, for the ports of each cell's circuit
+proc pin_access::netlist_text {paths} {
+    set text ""
     foreach path $paths {
         if {![file readable $path]} { error "netlist $path is missing" }
-        set handle [open $path]
-        set text [regsub -all {\n\+} [read $handle] " "]
-        close $handle
-        foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
-                set names {}
-                foreach word [regexp -all -inline {\S+} $rest] {
-                    if {[string first = $word] >= 0} break
-                    lappend names $word
-                }
-                dict set ports $name $names
-            }
-        }
+        append text [slurp $path] \n
     }
-    if {![dict size $ports]} { error "no subcircuit in [join $paths {, }]" }
-    return $ports
+    return $text
 }
 
 # The LEF must carry exactly the ports of the cell's circuit, so no port
 # escapes the count.
-proc pin_access::check_ports {name data ports} {
-    if {![dict exists $ports $name]} { error "cell $name has no subcircuit in the netlists" }
-    set circuit [lsort [dict get $ports $name]]
+proc pin_access::check_ports {name data text} {
+    set circuit [lsort [subckt_ports $text $name]]
     set drawn [lsort [dict keys [dict get $data pins]]]
     if {$circuit ne $drawn} {
         error "LEF pins of $name ([join $drawn { }]) differ from its circuit's ports ([join $circuit { }])"
@@ -375,9 +363,9 @@ proc pin_access::report {paths {names {}} {show_points 0} {netlists {}} {router 
         if {![dict exists $cells $name]} { error "cell $name is in none of the LEF files" }
     }
     if {[llength $netlists]} {
-        set ports [netlist_ports $netlists]
+        set text [netlist_text $netlists]
         foreach name $names {
-            check_ports $name [dict get $cells $name] $ports
+            check_ports $name [dict get $cells $name] $text
         }
     }
 
@@ -451,13 +439,13 @@ proc pin_access::router_tracks {paths names} {
                     ROUTER_LEFS=[lmap lef $lefs {file normalize $lef}] ROUTER_CELLS=$names \
                     openroad -no_init -no_splash -threads 1 -exit [file join $here router_access.tcl] \
                     > $log 2>@1} message]} {
-                set text [expr {[file exists $log] ? [slurp_file $log] : ""}]
+                set text [expr {[file exists $log] ? [slurp $log] : ""}]
                 set failure [lsearch -inline -regexp [split $text \n] {ERROR|Error}]
                 error "router pin access in $orient failed: [expr {$failure ne "" ? $failure : $message}]"
             }
             set stored 0
             foreach key {stdCellValidViaAp stdCellValidPlanarAp} {
-                if {![regexp -line "^#$key\\s*=\\s*(\\d+)\\s*\$" [slurp_file $log] -> count]} {
+                if {![regexp -line "^#$key\\s*=\\s*(\\d+)\\s*\$" [slurp $log] -> count]} {
                     error "router pin access in $orient: no #$key line"
                 }
                 incr stored $count
@@ -489,13 +477,6 @@ proc pin_access::fewer_tracks {counts rows} {
         }
     }
     return $counts
-}
-
-proc pin_access::slurp_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Lines "access CELL ORIENT PIN Y..." up to "access end"

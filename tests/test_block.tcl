@@ -172,11 +172,11 @@ test block-26 {a circuit port that the database lacks fails} -body {
 
 test block-27 {a library cell without a subcircuit fails} -body {
     block::figures $route "" $report $tally $types "* empty\n.subckt other A\n.ends\n"
-} -returnCodes error -result {netlist: no subcircuit deflux_hd__cgdfxtn_1}
+} -returnCodes error -result {no .subckt deflux_hd__cgdfxtn_1 in the netlist}
 
-test block-28 {a netlist without any subcircuit fails} -body {
-    block::signal_ports "* nothing here\n"
-} -returnCodes error -result {netlist: no subcircuit}
+test block-28 {the supply ports need no route} -body {
+    block::signal_ports $netlist deflux_hd__cgdfxtn_1
+} -result {deflux_hd__cgdfxtn_1 {CLK_N D Q}}
 
 test block-29 {the command line needs a netlist} -body {
     catch {exec tclsh block/bench.tcl build/block views/lef 2>@1} output

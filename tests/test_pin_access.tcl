@@ -155,7 +155,7 @@ test pins-29 {a circuit port that the LEF lacks fails} -body {
 
 test pins-30 {a cell with no subcircuit fails} -body {
     ported tests/cases/pins_ports.spice pins_straddle
-} -returnCodes error -result {cell pins_straddle has no subcircuit in the netlists}
+} -returnCodes error -result {no .subckt pins_straddle in the netlist}
 
 test pins-31 {a missing netlist fails} -body {
     ported tests/cases/pins_none.spice pins_two
