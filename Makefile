@@ -95,11 +95,13 @@ BLOCK_VIEWS := $(CELLS:%=views/lef/%.lef) views/lib/deflux_hd__tt_025C_1v80.lib 
 
 block: $(BLOCK_RESULTS)/6_final.gds
 
+# The flow's steps make some files as side effects, so its own make runs
+# serial under the parallel build; OpenROAD takes the cores instead.
 $(BLOCK_RESULTS)/6_final.gds: $(wildcard block/*.v block/*.sdc) block/config.mk $(BLOCK_VIEWS)
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
 	/usr/bin/time -o $(BLOCK_WORK)/time.txt -f "block flow: %e s wall, %U s user, %S s system" \
-		$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+		$(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
 		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS) \
 		> $(BLOCK_WORK)/flow.log 2>&1 || { tail -40 $(BLOCK_WORK)/flow.log; exit 1; }
 	cat $(BLOCK_WORK)/time.txt
