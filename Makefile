@@ -124,11 +124,13 @@ signoff: all kit
 	/usr/bin/time -f "signoff run: %e s wall, %U s user, %S s system" signoff run $(CONFIG)
 	/usr/bin/time -f "signoff run: %e s wall, %U s user, %S s system" signoff run $(KIT_CONFIG)
 
-# The build runs its decks in parallel. Unit tests, the study and sign-off
-# all run, and any failing fails the target.
-
+# The build runs its decks in parallel. The block follows the
+# characterisation, so that OpenROAD's threads and the ngspice jobs do not
+# share the cores. Unit tests, the study and sign-off all run, and any
+# failing fails the target.
 test:
-	$(MAKE) --no-print-directory -j$(JOBS) all
+	$(MAKE) --no-print-directory -j$(JOBS) netlist layout extract liberty verilog kit
+	$(MAKE) --no-print-directory block
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory study || status=1; \
