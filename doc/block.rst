@@ -75,6 +75,8 @@ The run of ``make block`` of 2026-12-20 on this machine (8 cores, nothing else r
      - 210 s wall, 329 CPU-seconds
      - budget 10 minutes on 8 cores
 
+In CI the block is routed after the characterisation, alone on the cores. The CI run of commit 76bf0eb took 165 s of wall time and 276 CPU-seconds for the flow, and signoff's routed check 20 s. An earlier CI run (7b9ebc6) that routed the block beside the characterisation took 324 s and 589 CPU-seconds for the flow, and its characterisation took 5526 CPU-seconds against 5196.
+
 The flow times only the typical corner. The tightest hold is the gated flop's own feedback through the hold mux, 0.67 ns from its CLK_N to its D against a Liberty hold of 0.52 ns and 0.1 ns of clock uncertainty. The tightest setup is the half cycle from a gated flop through the compare tree to the parity output.
 
 The same RTL was also routed at two other floor plans while the settings were chosen. At 76% the placed design reached 95% and routed with no violation in 388 s of wall time on 4 threads. At 66% it reached 81% and routed with none.

@@ -452,7 +452,11 @@ proc pin_access::router_tracks {paths names} {
             }
             set output [exec env ROUTER_ODB=$odb ROUTER_POINTS=$stored \
                 openroad -python -no_init -no_splash -exit [file join $here router_access.py] 2>@1]
-            set counts [fewer_tracks $counts [router_rows $output $orient]]
+            set rows [router_rows $output $orient]
+            foreach name $names {
+                if {![dict exists $rows $name]} { error "router pin access in $orient: no pins of $name" }
+            }
+            set counts [fewer_tracks $counts $rows]
         }
     } finally {
         file delete -force $work

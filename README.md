@@ -34,7 +34,7 @@ Every signal pin of our cells reaches at least two horizontal met1 tracks with a
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem schematics, runs the Magic layout scripts (GDS and LEF), extracts every cell with `signoff extract`, characterises it at the four corners (build/lib), writes the Verilog, characterises sky130_fd_sc_hd__dfxtp_1 for the reference check (build/kit) and routes the block (build/block). Use `make -j` |
-| `make test` | builds everything, runs the unit tests (`tests/run.tcl`), the study, `signoff run signoff/deflux_hd.toml` and `signoff run signoff/kit_reference.toml` |
+| `make test` | builds everything (the block after the characterisation), runs the unit tests (`tests/run.tcl`), the study, `signoff run signoff/deflux_hd.toml` and `signoff run signoff/kit_reference.toml` |
 | `make block` | places and routes the register bank of block/ with OpenROAD-flow-scripts into build/block (part of `make`) |
 | `make study` | the sizing study of deflux_hd__cgdfxtn_1 and its comparison with sky130_fd_sc_hd__dfxtp_1 (doc/cgdfxtn_1.rst) |
 | `make views` | copies the built LEF, Liberty and Verilog into views/ after a change |
