@@ -22,7 +22,10 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 .PHONY: all netlist layout extract liberty verilog views study unit signoff kit block test clean
 .DELETE_ON_ERROR:
 
-all: netlist layout extract liberty verilog kit block
+# Everything but the block, which CI routes after the characterisation
+CELL_TARGETS := netlist layout extract liberty verilog kit
+
+all: $(CELL_TARGETS) block
 
 netlist: $(NETLISTS)
 layout: $(LAYOUTS)
@@ -129,7 +132,7 @@ signoff: all kit
 # share the cores. Unit tests, the study and sign-off all run, and any
 # failing fails the target.
 test:
-	$(MAKE) --no-print-directory -j$(JOBS) netlist layout extract liberty verilog kit
+	$(MAKE) --no-print-directory -j$(JOBS) $(CELL_TARGETS)
 	$(MAKE) --no-print-directory block
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \

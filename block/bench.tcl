@@ -106,13 +106,16 @@ proc block::signal_ports {text types} {
     return $ports
 }
 
+proc block::instances {tally type} {
+    return [expr {[dict exists $tally masters $type] ? [dict get $tally masters $type] : 0}]
+}
+
 # Signal pins of the library's cells in the block that no routed net
 # reaches. Every port of the cell's circuit must appear in the database.
-proc block::unrouted_pins {tally ports types} {
+proc block::unrouted_pins {tally ports library} {
     set missing 0
-    foreach type $types {
-        if {![dict exists $ports $type]} continue
-        set count [expr {[dict exists $tally masters $type] ? [dict get $tally masters $type] : 0}]
+    foreach type $library {
+        set count [instances $tally $type]
         if {!$count} continue
         foreach pin [dict get $ports $type] {
             if {![dict exists $tally routed $type $pin]} {
@@ -124,9 +127,8 @@ proc block::unrouted_pins {tally ports types} {
     return $missing
 }
 
-# Every cell of the library, from its committed LEF, and the kit's flop.
-proc block::flop_types {lef_dir} {
-    variable kit_flop
+# Every cell of the library, from its committed LEF
+proc block::library_cells {lef_dir} {
     set types {}
     foreach path [lsort [glob -nocomplain -directory $lef_dir *.lef]] {
         foreach {- name} [regexp -all -inline -line {^\s*MACRO\s+(\S+)\s*$} [slurp $path]] {
@@ -134,11 +136,12 @@ proc block::flop_types {lef_dir} {
         }
     }
     if {![llength $types]} { error "no cell in $lef_dir" }
-    return [linsert $types end $kit_flop]
+    return $types
 }
 
 # FIGURES
-proc block::figures {route drc report tally types netlist} {
+proc block::figures {route drc report tally library netlist} {
+    variable kit_flop
     set route [route_figures $route]
     set listed [report_violations $drc]
     if {$listed != [dict get $route violations]} {
@@ -152,7 +155,6 @@ proc block::figures {route drc report tally types netlist} {
         error "utilisation [format %.2f $utilisation]% from the database, $reported% in the flow's report"
     }
 
-    set library [lrange $types 0 end-1]
     set ports [signal_ports $netlist $library]
     set unrouted [unrouted_pins $tally $ports $library]
     set no_access [dict get $route no_access]
@@ -160,8 +162,8 @@ proc block::figures {route drc report tally types netlist} {
     set text ""
     set least ""
     set flops 0
-    foreach type $types {
-        set count [expr {[dict exists $tally masters $type] ? [dict get $tally masters $type] : 0}]
+    foreach type [linsert $library end $kit_flop] {
+        set count [instances $tally $type]
         append text "instances_$type = $count\n"
         if {$least eq "" || $count < $least} { set least $count }
         incr flops $count
@@ -193,11 +195,11 @@ proc block::run {work lef_dir netlists} {
         if {![file readable $path]} { error "netlist $path is missing" }
         append netlist [slurp $path] \n
     }
-    set types [flop_types $lef_dir]
-    set tally [exec env BLOCK_ODB=$odb BLOCK_CELLS=[lrange $types 0 end-1] \
+    set library [library_cells $lef_dir]
+    set tally [exec env BLOCK_ODB=$odb BLOCK_CELLS=$library \
         openroad -no_init -no_splash -exit [file join $::root block tally.tcl] 2>@1]
     return [figures [slurp $logs/5_2_route.log] [slurp $reports/5_route_drc.rpt] \
-        [slurp $logs/6_report.log] $tally $types $netlist]
+        [slurp $logs/6_report.log] $tally $library $netlist]
 }
 
 # COMMAND LINE

@@ -8,25 +8,16 @@ set core [$block getCoreArea]
 puts [format "core_um2 %.4f" [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]]
 
 # INSTANCES
-# Fillers are left out, as the flow's own design area leaves them out.
+# Fillers are left out, as the flow's own design area leaves them out. A pin
+# of the library's cells counts as routed when its net carries a routed wire.
 set area 0.0
 set counts [dict create]
+set routed [dict create]
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
     if {[$master getType] eq "CORE_SPACER"} continue
     set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
     dict incr counts [$master getName]
-}
-puts [format "design_um2 %.4f" $area]
-dict for {name count} $counts {
-    puts "master $name $count"
-}
-
-# PINS OF THE LIBRARY'S CELLS
-# A pin counts as routed when its net carries a routed wire.
-set routed [dict create]
-foreach inst [$block getInsts] {
-    set master [$inst getMaster]
     if {[$master getName] ni $::env(BLOCK_CELLS)} continue
     foreach iterm [$inst getITerms] {
         set key [list [$master getName] [[$iterm getMTerm] getName]]
@@ -34,6 +25,10 @@ foreach inst [$block getInsts] {
         set net [$iterm getNet]
         if {$net ne "NULL" && [$net getWire] ne "NULL"} { dict incr routed $key }
     }
+}
+puts [format "design_um2 %.4f" $area]
+dict for {name count} $counts {
+    puts "master $name $count"
 }
 dict for {key count} $routed {
     puts "routed [lindex $key 0] [lindex $key 1] $count"

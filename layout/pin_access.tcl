@@ -173,7 +173,7 @@ proc pin_access::read_lef {path} {
 }
 
 # A folder stands for every LEF file in it.
-proc pin_access::read_lefs {paths} {
+proc pin_access::lef_files {paths} {
     set files {}
     foreach path $paths {
         if {[file isdirectory $path]} {
@@ -184,8 +184,12 @@ proc pin_access::read_lefs {paths} {
             lappend files $path
         }
     }
+    return $files
+}
+
+proc pin_access::read_lefs {paths} {
     set cells [dict create]
-    foreach path $files {
+    foreach path [lef_files $paths] {
         dict for {cell data} [read_lef $path] {
             if {[dict exists $cells $cell]} { error "MACRO $cell is in more than one LEF" }
             dict set cells $cell $data
@@ -285,8 +289,6 @@ proc pin_access::columns {shape width} {
 # Every legal via of the pin, as {x y via}, on the router's x positions and
 # met1 tracks.
 proc pin_access::access_points {data pin} {
-    variable li1_pitch
-    variable li1_offset
     variable met1_pitch
     variable met1_offset
     variable cut_half
@@ -307,28 +309,28 @@ proc pin_access::access_points {data pin} {
     foreach shape $li1 {
         lassign $shape left bottom right top
         foreach x [columns $shape $width] {
-        for {set y $met1_offset} {$y < $height} {incr y $met1_pitch} {
-            if {$y < $bottom || $y > $top} continue
-            set landing [list [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]]
-            if {![covers $li1 $landing]} continue
-            foreach {via half} $vias {
-                lassign $half half_x half_y
-                set metal [list [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
-                if {[lindex $metal 1] < $band_low || [lindex $metal 3] > $band_high} continue
-                if {[clear_of $metal $blockages]} { lappend points [list $x $y $via] }
+            for {set y $met1_offset} {$y < $height} {incr y $met1_pitch} {
+                if {$y < $bottom || $y > $top} continue
+                set landing [list [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]]
+                if {![covers $li1 $landing]} continue
+                foreach {via half} $vias {
+                    lassign $half half_x half_y
+                    set metal [list [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
+                    if {[lindex $metal 1] < $band_low || [lindex $metal 3] > $band_high} continue
+                    if {[clear_of $metal $blockages]} { lappend points [list $x $y $via] }
+                }
             }
-        }
         }
     }
     return [lsort -integer -index 1 [lsort -integer -index 0 [lsort -unique $points]]]
 }
 
 proc pin_access::tracks {data pin} {
-    set rows {}
-    foreach point [access_points $data $pin] {
-        lappend rows [lindex $point 1]
-    }
-    return [lsort -integer -unique $rows]
+    return [point_rows [access_points $data $pin]]
+}
+
+proc pin_access::point_rows {points} {
+    return [lsort -integer -unique [lmap point $points {lindex $point 1}]]
 }
 
 # The netlists' text, for the ports of each cell's circuit
@@ -379,19 +381,18 @@ proc pin_access::report {paths {names {}} {show_points 0} {netlists {}} {router 
         set data [dict get $cells $name]
         foreach pin [signal_pins $data] {
             set points [access_points $data $pin]
-            set rows {}
-            foreach point $points {
-                lassign $point x y via
-                lappend rows $y
-                if {$show_points} { append text "# $name $pin x [microns $x] y [microns $y] $via\n" }
+            if {$show_points} {
+                foreach point $points {
+                    lassign $point x y via
+                    append text "# $name $pin x [microns $x] y [microns $y] $via\n"
+                }
             }
-            set rows [lsort -integer -unique $rows]
-            set values {}
-            foreach y $rows { lappend values [microns $y] }
+            set rows [point_rows $points]
+            set values [lmap y $rows {microns $y}]
             if {![llength $values]} { set values none }
-            append text "# $name $pin tracks at y = [join $values {, }]\n"
-            append text "tracks_${name}_$pin = [llength $rows]\n"
             set count [llength $rows]
+            append text "# $name $pin tracks at y = [join $values {, }]\n"
+            append text "tracks_${name}_$pin = $count\n"
             if {$geometric eq "" || $count < $geometric} { set geometric $count }
             if {$router} {
                 if {![dict exists $routed $name $pin]} { error "router pin access: no figure for $name $pin" }
@@ -419,14 +420,7 @@ proc pin_access::report {paths {names {}} {show_points 0} {netlists {}} {router 
 # holds enough points, so it can keep fewer tracks than the geometry allows.
 proc pin_access::router_tracks {paths names} {
     global env
-    set lefs {}
-    foreach path $paths {
-        if {[file isdirectory $path]} {
-            lappend lefs {*}[lsort [glob -nocomplain -directory $path *.lef]]
-        } else {
-            lappend lefs [file normalize $path]
-        }
-    }
+    set lefs [lmap path [lef_files $paths] {file normalize $path}]
     set flow [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
     variable here
     set work [exec mktemp -d]
@@ -436,7 +430,7 @@ proc pin_access::router_tracks {paths names} {
             set odb [file join $work $orient.odb]
             set log [file join $work $orient.log]
             if {[catch {exec env FLOW_HOME=$flow ROUTER_ODB=$odb ROUTER_ORIENT=$orient \
-                    ROUTER_LEFS=[lmap lef $lefs {file normalize $lef}] ROUTER_CELLS=$names \
+                    ROUTER_LEFS=$lefs ROUTER_CELLS=$names \
                     openroad -no_init -no_splash -threads 1 -exit [file join $here router_access.tcl] \
                     > $log 2>@1} message]} {
                 set text [expr {[file exists $log] ? [slurp $log] : ""}]
@@ -444,8 +438,9 @@ proc pin_access::router_tracks {paths names} {
                 error "router pin access in $orient failed: [expr {$failure ne "" ? $failure : $message}]"
             }
             set stored 0
+            set text [slurp $log]
             foreach key {stdCellValidViaAp stdCellValidPlanarAp} {
-                if {![regexp -line "^#$key\\s*=\\s*(\\d+)\\s*\$" [slurp $log] -> count]} {
+                if {![regexp -line "^#$key\\s*=\\s*(\\d+)\\s*\$" $text -> count]} {
                     error "router pin access in $orient: no #$key line"
                 }
                 incr stored $count

@@ -8,7 +8,7 @@ cd $root
 set route [slurp tests/cases/block_route.txt]
 set report [slurp tests/cases/block_report.txt]
 set tally [slurp tests/cases/block_tally.txt]
-set types {deflux_hd__cgdfxtn_1 sky130_fd_sc_hd__dfxtp_1}
+set library {deflux_hd__cgdfxtn_1}
 set netlist [slurp tests/cases/block_ports.spice]
 
 proc edited {text from to} {
@@ -80,21 +80,21 @@ test block-9 {an unparsed line of the DRC report fails} -body {
 } -returnCodes error -result {DRC report: unparsed line 'something else'}
 
 test block-10 {a DRC report that disagrees with the log fails} -body {
-    block::figures $route [violations 1] $report $tally $types $netlist
+    block::figures $route [violations 1] $report $tally $library $netlist
 } -returnCodes error -result {the route log counts 0 violations and its DRC report 1}
 
 # UTILISATION
 test block-11 {utilisation is the design area over the core area} -body {
-    figure [block::figures $route "" $report $tally $types $netlist] utilisation_pct
+    figure [block::figures $route "" $report $tally $library $netlist] utilisation_pct
 } -result 94.89
 
 test block-12 {79.99% is printed as it is, for the row to judge} -body {
     set low [edited $tally "design_um2 5651.6704" "design_um2 4763.9740"]
-    figure [block::figures $route "" [edited $report "95% utilization" "80% utilization"] $low $types $netlist] utilisation_pct
+    figure [block::figures $route "" [edited $report "95% utilization" "80% utilization"] $low $library $netlist] utilisation_pct
 } -result 79.99
 
 test block-13 {a database figure far from the flow's report fails} -body {
-    block::figures $route "" [edited $report "95% utilization" "90% utilization"] $tally $types $netlist
+    block::figures $route "" [edited $report "95% utilization" "90% utilization"] $tally $library $netlist
 } -returnCodes error -result {utilisation 94.89% from the database, 90% in the flow's report}
 
 test block-14 {a report without the design area fails} -body {
@@ -114,28 +114,28 @@ test block-17 {the rarer flop type sets the figure whichever comes first} -body 
     set fewer_gated [edited $tally "master deflux_hd__cgdfxtn_1 32" "master deflux_hd__cgdfxtn_1 31"]
     set fewer_kit [edited $tally "master sky130_fd_sc_hd__dfxtp_1 32" "master sky130_fd_sc_hd__dfxtp_1 31"]
     set fewer [edited $report "Sequential cell                          64" "Sequential cell                          63"]
-    list [figure [block::figures $route "" $fewer $fewer_gated $types $netlist] min_instances] \
-        [figure [block::figures $route "" $fewer $fewer_kit $types $netlist] min_instances]
+    list [figure [block::figures $route "" $fewer $fewer_gated $library $netlist] min_instances] \
+        [figure [block::figures $route "" $fewer $fewer_kit $library $netlist] min_instances]
 } -result {31 31}
 
 test block-18 {a flop type missing from the block counts zero} -body {
-    figure [block::figures $route "" $report $tally [linsert $types 1 deflux_hd__spdfxtp_1] "$netlist.subckt deflux_hd__spdfxtp_1 CLK D Q VPWR VGND VPB VNB\n"] min_instances
+    figure [block::figures $route "" $report $tally [linsert $library end deflux_hd__spdfxtp_1] "$netlist.subckt deflux_hd__spdfxtp_1 CLK D Q VPWR VGND VPB VNB\n"] min_instances
 } -result 0
 
 test block-30 {a flop outside the listed types fails against the flow's count} -body {
-    block::figures $route "" [edited $report "Sequential cell                          64" "Sequential cell                          65"] $tally $types $netlist
+    block::figures $route "" [edited $report "Sequential cell                          64" "Sequential cell                          65"] $tally $library $netlist
 } -returnCodes error -result {the database holds 64 flops of the listed types, the flow's report 65 sequential cells}
 
 test block-31 {a report without the sequential count fails} -body {
     block::reported_flops [edited $report "Sequential cell" "Flop"]
 } -returnCodes error -result {final report: no sequential cell count}
 
-test block-19 {the flop types are every cell of the library and the kit's flop} -body {
-    block::flop_types views/lef
-} -result {deflux_hd__cgdfxtn_1 sky130_fd_sc_hd__dfxtp_1}
+test block-19 {the library's cells are the committed LEF's macros} -body {
+    block::library_cells views/lef
+} -result deflux_hd__cgdfxtn_1
 
 test block-20 {a folder with no LEF fails} -body {
-    block::flop_types [makeDirectory nolef]
+    block::library_cells [makeDirectory nolef]
 } -returnCodes error -match glob -result {no cell in */nolef}
 
 # MISSING RUN
@@ -150,28 +150,28 @@ test block-22 {the command line exits 1 on a missing run} -body {
 
 # PINS OF THE LIBRARY'S CELLS
 test block-23 {every signal pin of our cells is routed in the case} -body {
-    set text [block::figures $route "" $report $tally $types $netlist]
+    set text [block::figures $route "" $report $tally $library $netlist]
     list [figure $text unrouted_pins] [figure $text pin_access_violations]
 } -result {0 0}
 
 test block-24 {one D pin left without a routed net is a pin-access violation} -body {
     set open [edited $tally "routed deflux_hd__cgdfxtn_1 D 32" "routed deflux_hd__cgdfxtn_1 D 31"]
-    set text [block::figures $route "" $report $open $types $netlist]
+    set text [block::figures $route "" $report $open $library $netlist]
     list [figure $text unrouted_pins] [figure $text pin_access_violations]
 } -result {1 1}
 
 test block-25 {router and routing failures add up} -body {
     set open [edited $tally "routed deflux_hd__cgdfxtn_1 Q 32" "routed deflux_hd__cgdfxtn_1 Q 30"]
     set blocked [edited $route "#stdCellPinNoAp        = 0" "#stdCellPinNoAp        = 1"]
-    figure [block::figures $blocked "" $report $open $types $netlist] pin_access_violations
+    figure [block::figures $blocked "" $report $open $library $netlist] pin_access_violations
 } -result 3
 
 test block-26 {a circuit port that the database lacks fails} -body {
-    block::figures $route "" $report $tally $types [string map {"CLK_N D Q" "CLK_N D Q QN"} $netlist]
+    block::figures $route "" $report $tally $library [string map {"CLK_N D Q" "CLK_N D Q QN"} $netlist]
 } -returnCodes error -result {tally: no pin QN on the instances of deflux_hd__cgdfxtn_1}
 
 test block-27 {a library cell without a subcircuit fails} -body {
-    block::figures $route "" $report $tally $types "* empty\n.subckt other A\n.ends\n"
+    block::figures $route "" $report $tally $library "* empty\n.subckt other A\n.ends\n"
 } -returnCodes error -result {no .subckt deflux_hd__cgdfxtn_1 in the netlist}
 
 test block-28 {the supply ports need no route} -body {
