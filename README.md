@@ -27,7 +27,7 @@ In OpenROAD-flow-scripts these go into ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDI
 
 The pulse flops hold D for about as long as their pulse lasts, about 0.42 ns at tt_025C_1v80 for deflux_hd__cgdfxtn_1, which is longer than the clock to Q of sky130_fd_sc_hd__dfxtp_1. Paths from a dfxtp_1 straight into one of our D pins need hold buffers when both flops take the same clock edge. In the project's block, where the gated flops take the falling edge of the dfxtp_1 clock, the tightest hold is a gated flop's own feedback through one mux, met by 0.05 ns at tt_025C_1v80.
 
-Every signal pin of our cells reaches at least two horizontal met1 tracks with a legal via, as `tclsh layout/pin_access.tcl views/lef` counts them, and the block in block/ routes at 87% utilisation with no pin-access or router violation (doc/block.rst).
+Every signal pin of our cells reaches at least two horizontal met1 tracks with a legal via, both by layout rules and at OpenROAD's own pin access, as `tclsh layout/pin_access.tcl --router views/lef` counts them, and the block in block/ routes at 87% utilisation with no pin-access or router violation (doc/block.rst).
 
 ## Building and testing
 
