@@ -44,27 +44,26 @@ build/extracted/%.spice: build/gds/%.gds build/spice/%.spice $(CONFIG)
 	signoff extract $(CONFIG) $*
 
 # CHARACTERISATION
-# One job for each deck, in build/char/CORNER/CELL/DECK. Holds under
-# mismatch come after the nominal hold tables that bracket them.
-CHAR_DECKS := delay setup_rise setup_fall hold_rise hold_fall width_active width_inactive pins leakage
-SIGMA_CORNERS := tt_025C_1v80 ff_n40C_1v95
-SAMPLES := $(shell seq 1 30)
+# One job for each deck, in build/char/CORNER/CELL/DECK. The hold samples
+# under mismatch start from the nominal hold of their corner.
+CHAR_DECKS := delay setup hold width pins leakage
+SIGMA_CORNER := $(shell sed -n 's/^set sigma_corner \([A-Za-z0-9_]*\).*/\1/p' char/char.tcl)
+SAMPLES := $(shell seq 1 $(shell sed -n 's/^set samples \([0-9]*\).*/\1/p' char/char.tcl))
 GUARDED := deflux_hd__cgdfxtn_1
 CHAR_SOURCES := char/char.tcl char/liberty.tcl char/models.tcl char/read_liberty.tcl study/runs.tcl \
 	$(wildcard char/decks/*.sp)
 
 corner_figures = $(foreach cell,$(2),$(foreach deck,$(CHAR_DECKS),build/char/$(1)/$(cell)/$(deck)/figures.txt))
-sigma_figures = $(foreach corner,$(SIGMA_CORNERS),$(foreach seed,$(SAMPLES),build/char/$(corner)/$(1)/sigma_$(seed)/figures.txt))
+sigma_figures = $(foreach seed,$(SAMPLES),build/char/$(SIGMA_CORNER)/$(1)/sigma_$(seed)/figures.txt)
 
 .SECONDEXPANSION:
 build/char/%/figures.txt: $(CHAR_SOURCES) build/extracted/$$(word 2,$$(subst /, ,$$*)).spice
 	tclsh char/char.tcl run $(subst /, ,$*) build/extracted/$(word 2,$(subst /, ,$*)).spice
 
 define sigma_rule
-build/char/$(1)/$(2)/sigma_$(3)/figures.txt: build/char/$(1)/$(2)/hold_rise/figures.txt build/char/$(1)/$(2)/hold_fall/figures.txt
+build/char/$(SIGMA_CORNER)/$(1)/sigma_$(2)/figures.txt: build/char/$(SIGMA_CORNER)/$(1)/hold/figures.txt
 endef
-$(foreach cell,$(GUARDED),$(foreach corner,$(SIGMA_CORNERS),$(foreach seed,$(SAMPLES),\
-	$(eval $(call sigma_rule,$(corner),$(cell),$(seed))))))
+$(foreach cell,$(GUARDED),$(foreach seed,$(SAMPLES),$(eval $(call sigma_rule,$(cell),$(seed)))))
 
 LIBERTY := $(CORNERS:%=build/lib/deflux_hd__%.lib)
 liberty: $(LIBERTY)
@@ -129,14 +128,14 @@ signoff: all kit
 
 # The build runs its decks in parallel. The block follows the
 # characterisation, so that OpenROAD's threads and the ngspice jobs do not
-# share the cores. Unit tests, the study and sign-off all run, and any
-# failing fails the target.
+# share the cores. The studies gate nothing and stay out of the test. Unit
+# tests and sign-off both run, and either failing fails the target.
 test:
 	$(MAKE) --no-print-directory -j$(JOBS) $(CELL_TARGETS)
 	$(MAKE) --no-print-directory block
+	tclsh char/cost.tcl build/char
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory study || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -31,15 +31,28 @@ set first 3.0                   ;# ns, the first active clock edge
 set data_ramp_fixed 50e-12      ;# s, data edges of the delay and width decks
 set constraint_slews {0.01 0.5 1.5}
 set constraint_load 0.0034345   ;# pF
-set max_step 200p
+set max_step 1n
+set pins_max_step 200p          ;# the pin charges need it at the default chgtol
+set tstep 1p
+set early_edge 9.0              ;# ns, test edge of a probe whose D or clock moves up to 7 ns before it
+set late_edge 4.0               ;# ns, test edge of any other probe
+set lead_edge 1.0               ;# ns, the capture of a lead-in
+set lead_active 6.0             ;# ns, its active phase
+set lead_ramp 100e-12           ;# s
 set resolution 1.0              ;# ps
-set setup_bracket {7000 -4000}  ;# ps, passing then failing
-set hold_bracket {7000 -4000}
-set width_pass 7000
+set ample 7000.0                ;# ps, a setup, hold or pulse that always passes
+set setup_floor -4000.0         ;# ps, a setup that never passes
+set hold_floor -2000.0
+set neighbour_step 32.0         ;# ps, first step from a neighbour's result
+set seed_step 2.0               ;# ps, from a seed that three neighbours predict
+set pair_step 8.0               ;# ps, from a seed that the first table of a pair predicts
+set sigma_step 8.0              ;# ps, from the nominal hold
+set probe_limit 40
+set interpolate 1
+set first_step 64.0             ;# ps, from a seed of zero where no neighbour has a result
 set event_spacing 10.0          ;# ns, between events of the pins deck
-set samples 30
-set sigma_bracket 300.0         ;# ps either side of the nominal hold
-set sigma_corners {tt_025C_1v80 ff_n40C_1v95}
+set samples 8
+set sigma_corner ss_100C_1v60
 set guard_sigmas 4.0
 set slew_limit 1.5              ;# ns, max_transition of every input and of Q
 
@@ -115,6 +128,16 @@ proc clock_pulse {corner cell} {
     return "PULSE($inactive $active {$::first*1e-9-ramp/2} {ramp} {ramp} {$half*1e-9-ramp} [ns [dict get $info period]])"
 }
 
+# Clock changes name 1 for the active level and 0 for the inactive one.
+proc pwl_levels {start changes ramp levels vdd} {
+    set mapped {}
+    foreach change $changes {
+        lassign $change at level
+        lappend mapped [list $at [lindex $levels $level]]
+    }
+    return [pwl [lindex $levels $start] $mapped $ramp $vdd]
+}
+
 # DECKS
 # The block between *@POINT and *@END is repeated for every grid point with
 # that point's fields.
@@ -149,30 +172,35 @@ proc ramp_of {slew} {
 }
 
 # DELAY TABLE
-# Edge 0 clears Q, edge 1 captures a one and edge 2 a zero. D moves in the
-# middle of the inactive phase before each.
-proc delay_deck {corner cell} {
+# Each capture is its own run from an armed state: D holds the new value and
+# Q the old one. The edge comes late enough for the slowest ramp to start
+# after zero. The leakage that each energy leaves out is the mean supply
+# current over the last nanosecond of its window, which ends 1.5 ns before
+# the inactive edge would come; a breakpoint on D keeps a time point there.
+proc delay_deck {corner cell nodes} {
     set info [corner_info $corner]
     set vdd [dict get $info vdd]
-    set half [dict get $info half]
     lassign [delay_grid $corner] slews loads
-    set rise_edge [edge_time $corner 1]
-    set fall_edge [edge_time $corner 2]
-    set settle [expr {$half - 1.5}]
-    set changes [list [list [expr {$rise_edge - $half / 2}] 1] [list [expr {$fall_edge - $half / 2}] 0]]
-    set stop [expr {$fall_edge + $settle}]
-    set fields [list @CLOCK@ [clock_pulse $corner $cell] @DATA@ [pwl 0 $changes $::data_ramp_fixed $vdd] \
-        @STOP@ [ns $stop] @END@ [ns [expr {$stop - 0.1}]] @RISE_EDGE@ [ns $rise_edge] @FALL_EDGE@ [ns $fall_edge] \
-        @RISE_END@ [ns [expr {$rise_edge + $settle}]] @RISE_REST@ [ns [expr {$rise_edge + $settle - 1}]] \
-        @FALL_REST@ [ns [expr {$stop - 1.1}]]]
+    set edge [expr {max($::late_edge, [ramp_of [lindex $slews end]] * 0.5e9 + 1.0)}]
+    set end [expr {$edge + [dict get $info half] - 1.5}]
+    set fields [concat [list @STOP@ [ns [expr {$end + 0.1}]] @END@ [ns $end] @REST@ [ns [expr {$end - 1}]] \
+        @EDGE@ [ns $edge] @TSTEP@ $::tstep] [state_fields $nodes]]
     set points {}
-    foreach slew $slews i [range [llength $slews]] {
-        set ramp [ramp_of $slew]
-        foreach load $loads j [range [llength $loads]] {
-            lappend points [list @RAMP@ $ramp @LOAD@ ${load}p @SLEW_INDEX@ $i @LOAD_INDEX@ $j \
-                @LOAD_ENERGY@ [expr {$load * 1e3 * $vdd * $vdd}] \
-                @RISE_START@ [ns [expr {$rise_edge - $ramp * 0.5e9}]] \
-                @FALL_START@ [ns [expr {$fall_edge - $ramp * 0.5e9}]]]
+    foreach new {1 0} {
+        set lead [state_lines $corner $cell armed $new $edge $nodes {q vdd#branch}]
+        set data [list $new [list [list [expr {$end - 1}] 1e-12 $new]]]
+        lassign [expr {$new ? {@LOW@ @HIGH@} : {@HIGH@ @LOW@}}] first second
+        foreach slew $slews i [range [llength $slews]] {
+            set ramp [ramp_of $slew]
+            set clock [list 0 [list [list $edge $ramp 1]]]
+            set waves [wave_lines vclk {*}$clock $vdd [clock_map $cell]][wave_lines vd {*}$data $vdd]
+            foreach load $loads j [range [llength $loads]] {
+                lappend points [list @LEAD_IN@ $lead @WAVES@ $waves @LOAD@ ${load}p @SLEW_INDEX@ $i @LOAD_INDEX@ $j \
+                    @RISING@ $new @QEDGE@ [expr {$new ? "rise" : "fall"}] @FIRST@ $first @SECOND@ $second \
+                    @LOAD_ENERGY@ [expr {$new * $load * 1e3 * $vdd * $vdd}] \
+                    @START@ [ns [expr {$edge - $ramp * 0.5e9}]]]
+                set lead ""
+            }
         }
     }
     return [list $fields $points]
@@ -184,96 +212,282 @@ proc range {count} {
     return $list
 }
 
-# SETUP AND HOLD
-# Setup moves the new value of D towards the test edge. Hold clocks in the
-# new value with ample setup and moves its return past the edge. The data
-# edge names the edge of D that is constrained.
-proc constraint_points {corner kind data_edge pass failing} {
+# SEARCHES
+# Setup, hold and pulse width are searched on tau (ps) between a floor that
+# fails and an ample value that passes. Every probe starts from a settled
+# state that a lead-in run sets once for the deck: its end is taken into
+# .ic, so a probe simulates only the edges under test. Waveforms are set
+# with alter, so the circuit is parsed again only for a new state. Each
+# change of a waveform is {at ramp level}: at is the 50% time in ns, a number
+# or an expression of tau; ramp is the full swing time in s.
+proc wave_lines {source start changes vdd {levels {0 1}}} {
+    set lets ""
+    set values [list 0 [expr {[lindex $levels $start] * $vdd}]]
+    set level $start
+    set index 0
+    foreach change $changes {
+        lassign $change at ramp next
+        foreach side {-1 1} value [list [expr {[lindex $levels $level] * $vdd}] [expr {[lindex $levels $next] * $vdd}]] {
+            if {[string is double -strict $at]} {
+                lappend values [format %.6g [expr {$at * 1e-9 + $side * $ramp / 2}]]
+            } else {
+                set name ${source}_[incr index]
+                append lets "let $name = ($at) * 1e-9 + [format %.6g [expr {$side * $ramp / 2}]]\n"
+                lappend values "\$&$name"
+            }
+            lappend values $value
+        }
+        set level $next
+    }
+    lappend values 1 [expr {[lindex $levels $level] * $vdd}]
+    return "${lets}alter @$source\[pwl\] = \[ [join $values] \]\n"
+}
+
+proc wave_names {text} {
+    return [lsort -unique [regexp -all -inline {\m(?:vclk|vd)_\d+\M} $text]]
+}
+
+proc clock_map {cell} {
+    return [expr {[dict get [cell_info $cell] edge] eq "rise" ? {0 1} : {1 0}}]
+}
+
+# LEAD-IN STATES
+# idle: Q holds the old value with the clock inactive and D equal to Q.
+# armed: as idle, then D takes the new value. open: the clock stays active
+# after the capture, then D takes the new value. Each state is taken where a
+# regular clock of the corner's period puts the probe's test edge: the
+# clock has been inactive for half a period there, or active for a whole
+# period less the inactive pulse.
+proc lead_waves {corner state new edge} {
+    set info [corner_info $corner]
+    set half [dict get $info half]
+    set start $::lead_edge
+    set inactive [expr {$start + $::lead_active}]
+    set clock [list 0 [list [list $start $::lead_ramp 1] [list $inactive $::lead_ramp 0]]]
+    set snap [expr {$inactive + $half - $edge}]
+    switch -- $state {
+        idle { set data [list [expr {!$new}] {}] }
+        armed { set data [list [expr {!$new}] [list [list [expr {$inactive + 0.5}] $::data_ramp_fixed $new]]] }
+        open {
+            set clock [list 0 [list [list $start $::lead_ramp 1]]]
+            set data [list [expr {!$new}] [list [list [expr {$start + $half / 2}] $::data_ramp_fixed $new]]]
+            set snap [expr {$start + [dict get $info period] - $edge}]
+        }
+        default { error "unknown lead-in state $state" }
+    }
+    set last [expr {[llength [lindex $data 1]] ? [lindex $data 1 end 0] : $start}]
+    if {$snap < $last + 1.0 || $snap < $inactive + 0.5} {
+        error "the $state state at $corner is taken too soon after the lead-in"
+    }
+    return [list $clock $data $snap]
+}
+
+# The lead-in starts from the operating point of its first input levels,
+# which op finds without the .ic, and its end voltages become the .ic of
+# every later probe. A reset restores the sources and clears every save,
+# so the waves and saves are given again after each.
+proc state_lines {corner cell state new edge nodes {saves q}} {
     set vdd [dict get [corner_info $corner] vdd]
-    set test [edge_time $corner 1]
-    set rising [expr {$data_edge eq "rise"}]
-    set new [expr {$kind eq "setup" ? $rising : !$rising}]
-    set points {}
-    foreach clock_slew $::constraint_slews i {0 1 2} {
-        foreach data_slew $::constraint_slews j {0 1 2} {
-            set ramp [ramp_of $clock_slew]
-            lappend points [list @RAMP@ $ramp @DATA_RAMP@ [ramp_of $data_slew] @CLOCK_INDEX@ $i \
-                @DATA_INDEX@ $j @PASS@ $pass @FAIL@ $failing @OLD@ [expr {!$new}] @NEW@ $new \
-                @SENSE@ [expr {$new ? 1 : -1}] @TARGET@ [expr {$new * $vdd}] \
-                @QEDGE@ [expr {$new ? "rise" : "fall"}] \
-                @EDGE_START@ [ns [expr {$test - $ramp * 0.5e9}]] @BEFORE@ [ns [expr {$test - $ramp * 0.5e9}]]]
+    lassign [lead_waves $corner $state $new $edge] clock data snap
+    set waves [wave_lines vclk {*}$clock $vdd [clock_map $cell]][wave_lines vd {*}$data $vdd]
+    set save ""
+    for {set first 0} {$first < [llength $nodes]} {incr first 8} {
+        append save "save [join [lmap node [lrange $nodes $first $first+7] { string cat v($node) }]]\n"
+    }
+    set text "$waves${save}op\n"
+    foreach node $nodes index [range [llength $nodes]] {
+        append text "let s_$index = v($node)\nalterparam ic_$index = \$&s_$index\n"
+    }
+    append text "destroy all\nreset\n$waves${save}tran @TSTEP@ [ns [expr {$snap + 0.5}]] 0 @MAX_STEP@\n"
+    foreach node $nodes index [range [llength $nodes]] {
+        append text "meas tran s_$index find v($node) at=[ns $snap]\nalterparam ic_$index = \$&s_$index\n"
+    }
+    append text "destroy all\nreset\nsave [join $saves]"
+    return $text
+}
+
+proc state_fields {nodes} {
+    set params {}
+    set conditions {}
+    foreach node $nodes index [range [llength $nodes]] {
+        lappend params "ic_$index=0"
+        lappend conditions "v($node)=\{ic_$index\}"
+    }
+    set text ""
+    foreach {kind list} [list .param $params .ic $conditions] {
+        for {set first 0} {$first < [llength $list]} {incr first 8} {
+            append text "$kind [join [lrange $list $first $first+7]]\n"
         }
     }
-    return $points
+    return [list @STATE@ [string trimright $text \n]]
 }
 
-proc data_changes {corner kind} {
-    set test [edge_time $corner 1]
-    set half [dict get [corner_info $corner] half]
-    if {$kind eq "setup"} { return [list [list "$test-tau/1000" new]] }
-    return [list [list [expr {$test - $half / 2}] new] [list "$test+tau/1000" old]]
+# A probe sets ok from Q at 1.1 times the reference delay and at the end.
+# Its level is Q's distance past 50% at the late time, as a share of VDD.
+proc probe_lines {waves} {
+    return "${waves}tran @TSTEP@ @STOP@ 0 @MAX_STEP@
+meas tran q_late find v(q) at=\$&tlate
+meas tran q_end find v(q) at=@END@
+let level = sense * (q_late - @MID@) / @VDD@
+let end_ok = sense * (q_end - target) gt -0.1 * @VDD@
+destroy all"
 }
 
-proc constraint_fields {corner cell kind} {
+proc reference_lines {waves} {
+    return "${waves}tran @TSTEP@ @STOP@ 0 @MAX_STEP@
+meas tran q_before find v(q) at=@BEFORE@
+let before = q_before
+meas tran q_cross when v(q)=@MID@ @QEDGE@=1 td=@BEFORE@
+let ref = (q_cross - @EDGE@) * 1e12
+let tlate = @EDGE@ + 1.1 * ref * 1e-12
+meas tran q_late find v(q) at=\$&tlate
+meas tran q_end find v(q) at=@END@
+let plateau = sense * (q_late - @MID@) / @VDD@
+let pass_ok = (plateau gt 0) and (sense * (q_end - target) gt -0.1 * @VDD@)
+destroy all"
+}
+
+# One point of a search. Without a seed, or where the floor is tried first,
+# the floor is the first probe. A floor that passes is the answer only where
+# clamped.
+# A point whose state differs from the one before runs the lead-in first.
+proc search_point {corner cell index row edge ramp clock data new floor seed step first lead {floor_first 0}} {
     set info [corner_info $corner]
-    set stop [expr {[edge_time $corner 1] + [dict get $info half] - 1.5}]
-    return [list @CLOCK@ [clock_pulse $corner $cell] \
-        @DATA@ [pwl old [data_changes $corner $kind] data_ramp [dict get $info vdd]] \
-        @LOAD@ ${::constraint_load}p @STOP@ [ns $stop] @END@ [ns [expr {$stop - 0.1}]] \
-        @EDGE@ [ns [edge_time $corner 1]] \
-        @RESOLUTION@ $::resolution]
+    set vdd [dict get $info vdd]
+    set waves [wave_lines vclk {*}$clock $vdd [clock_map $cell]][wave_lines vd {*}$data $vdd]
+    set stop [expr {$edge + [dict get $info half] - 1.5}]
+    set timing [list @EDGE@ [ns $edge] @STOP@ [ns $stop] @END@ [ns [expr {$stop - 0.1}]]]
+    set before [ns [expr {$edge - $ramp * 0.5e9}]]
+    set qedge [expr {$new ? "rise" : "fall"}]
+    return [list @INDEX@ $index @ROW@ $row @OLD@ [expr {!$new}] @SENSE@ [expr {$new ? 1 : -1}] \
+        @TARGET@ [expr {$new * $vdd}] @FLOOR@ $floor @SEED@ [expr {$seed eq "" ? 0 : $seed}] @STEP@ $step \
+        @START_MODE@ [expr {$seed eq "" || $floor_first ? 0 : 1}] @REFERENCE@ $first @LEAD_IN@ $lead \
+        @PROBE@ [string map $timing [probe_lines $waves]] \
+        @REFERENCE_PROBE@ [string map [concat $timing [list @BEFORE@ $before @QEDGE@ $qedge]] [reference_lines $waves]]]
 }
 
-proc constraint_deck {corner cell kind data_edge} {
-    lassign [expr {$kind eq "setup" ? $::setup_bracket : $::hold_bracket}] pass failing
-    return [list [constraint_fields $corner $cell $kind] [constraint_points $corner $kind $data_edge $pass $failing]]
+proc search_fields {corner cell points clamped nodes} {
+    set names [wave_names [join [lmap point $points { dict get $point @PROBE@ }]]]
+    return [concat [list @COUNT@ [llength $points] @DECLARE@ [join [lmap name $names { string cat "let $name = 0" }] \n] \
+        @LOAD@ ${::constraint_load}p @TSTEP@ $::tstep @AMPLE@ $::ample @RESOLUTION@ $::resolution \
+        @PROBE_LIMIT@ $::probe_limit @AFTER_FLOOR@ [expr {$clamped ? 1 : 4}] @INTERPOLATE@ $::interpolate] \
+        [state_fields $nodes]]
+}
+
+proc cell_nodes {netlist cell} {
+    return [state_nodes [slurp $netlist] $cell]
+}
+
+# A seed from the results of earlier points of a 3 by 3 grid that starts at
+# index base: the row before, the column before, or both with the corner
+# between them. The second table of a pair takes its first column from the
+# first table's steps between rows, which both data edges share.
+proc grid_seed {i j base {other ""}} {
+    set at [expr {$base + 3 * $i + $j}]
+    if {$j > 0 && $i > 0} {
+        set left [expr {$at - 1}]
+        set above [expr {$at - 3}]
+        return [list "results\[$left\] + results\[$above\] - results\[[expr {$above - 1}]\]" $::seed_step]
+    }
+    if {$j > 0} { return [list "results\[[expr {$at - 1}]\]" $::neighbour_step] }
+    if {$other eq ""} {
+        if {$i == 0} { return [list 0 $::first_step] }
+        return [list "results\[[expr {$at - 3}]\]" $::neighbour_step]
+    }
+    if {$i == 0} { return [list "results\[$other\]" $::neighbour_step] }
+    set mate [expr {$other + 3 * $i}]
+    return [list "results\[[expr {$at - 3}]\] + results\[$mate\] - results\[[expr {$mate - 3}]\]" $::pair_step]
+}
+
+# SETUP AND HOLD
+# Setup moves the new value of D towards the test edge. Hold starts with the
+# new value at ample setup and moves its return past the edge. The data edge
+# names the edge of D that is constrained. One deck searches both data
+# edges, rise first.
+proc constraint_edge {kind} {
+    return [expr {$kind eq "setup" ? $::early_edge : $::late_edge}]
+}
+
+proc constraint_waves {kind data_edge clock_ramp data_ramp} {
+    set test [constraint_edge $kind]
+    set new [expr {$data_edge eq "rise" ? $kind eq "setup" : $kind ne "setup"}]
+    set clock [list 0 [list [list $test $clock_ramp 1]]]
+    if {$kind eq "setup"} {
+        set data [list [expr {!$new}] [list [list "$test-tau/1000" $data_ramp $new]]]
+    } else {
+        set data [list $new [list [list "$test+tau/1000" $data_ramp [expr {!$new}]]]]
+    }
+    return [list $new $clock $data]
+}
+
+proc constraint_deck {corner cell kind nodes} {
+    set floor [expr {$kind eq "setup" ? $::setup_floor : $::hold_floor}]
+    set state [expr {$kind eq "setup" ? "idle" : "armed"}]
+    set points {}
+    foreach data_edge {rise fall} base {0 9} other {"" 0} {
+        foreach clock_slew $::constraint_slews i {0 1 2} {
+            foreach data_slew $::constraint_slews j {0 1 2} {
+                lassign [constraint_waves $kind $data_edge [ramp_of $clock_slew] [ramp_of $data_slew]] new clock data
+                lassign [grid_seed $i $j $base $other] seed step
+                set edge [constraint_edge $kind]
+                set lead [expr {$i == 0 && $j == 0 ? [state_lines $corner $cell $state $new $edge $nodes] : ""}]
+                lappend points [search_point $corner $cell [expr {$base + 3 * $i + $j}] \
+                    "rise=[expr {$data_edge eq "rise"}] clock=$i data=$j" $edge [ramp_of $clock_slew] $clock $data $new \
+                    $floor $seed $step [expr {$j == 0}] $lead]
+            }
+        }
+    }
+    return [list [search_fields $corner $cell $points 0 $nodes] $points]
 }
 
 # MINIMUM PULSE WIDTH
 # The active pulse starts with the active edge and must let the new value in.
 # The inactive pulse comes before an active edge that must capture. Both
-# values of D are captured, and the wider of the two pulses is the width.
-proc width_deck {corner cell pulse} {
-    set info [corner_info $corner]
-    set vdd [dict get $info vdd]
-    set half [dict get $info half]
-    lassign [clock_levels $cell $vdd] inactive active
-    set test [edge_time $corner 1]
-    if {$pulse eq "active"} {
-        set clock [list [list $::first 1] [list [expr {$::first + $half}] 0] [list $test 1] [list "$test+tau/1000" 0]]
-        set data [list [list [expr {$test - $half / 2}] new]]
-    } else {
-        set clock [list [list $::first 1] [list "$test-tau/1000" 0] [list $test 1]]
-        set data [list [list [expr {$::first + $half / 2}] new]]
-    }
-    set levels [expr {$active > $inactive ? {0 1} : {1 0}}]
-    set clock_text [pwl_levels 0 $clock ramp $levels $vdd]
-    set stop [expr {$test + $half - 1.5}]
-    set fields [list @CLOCK@ "PWL($clock_text)" @DATA@ [pwl old $data $::data_ramp_fixed $vdd] \
-        @LOAD@ ${::constraint_load}p @STOP@ [ns $stop] @END@ [ns [expr {$stop - 0.1}]] @EDGE@ [ns $test] \
-        @RESOLUTION@ $::resolution]
-    set points {}
-    foreach new {1 0} {
-        foreach slew $::constraint_slews i {0 1 2} {
-            set ramp [ramp_of $slew]
-            set shortest [format %.1f [expr {$ramp * 1e12 + 1.0}]]
-            lappend points [list @RAMP@ $ramp @DATA_RAMP@ $::data_ramp_fixed @CLOCK_INDEX@ $i @DATA_INDEX@ $new \
-                @PASS@ $::width_pass @FAIL@ $shortest @OLD@ [expr {!$new}] @NEW@ $new \
-                @SENSE@ [expr {$new ? 1 : -1}] @TARGET@ [expr {$new * $vdd}] @QEDGE@ [expr {$new ? "rise" : "fall"}] \
-                @EDGE_START@ [ns [expr {$test - $ramp * 0.5e9}]] @BEFORE@ [ns [expr {$test - $ramp * 0.5e9}]]]
-        }
-    }
-    return [list $fields $points]
+# values of D are captured, and the wider of the two pulses is the width. The
+# floor is the shortest pulse that the clock ramp can draw.
+proc width_edge {pulse} {
+    return [expr {$pulse eq "active" ? $::late_edge : $::early_edge}]
 }
 
-# Clock changes name 1 for the active level and 0 for the inactive one.
-proc pwl_levels {start changes ramp levels vdd} {
-    set mapped {}
-    foreach change $changes {
-        lassign $change at level
-        lappend mapped [list $at [lindex $levels $level]]
+proc width_waves {pulse new ramp} {
+    set test [width_edge $pulse]
+    if {$pulse eq "active"} {
+        set clock [list 0 [list [list $test $ramp 1] [list "$test+tau/1000" $ramp 0]]]
+    } else {
+        set clock [list 1 [list [list "$test-tau/1000" $ramp 0] [list $test $ramp 1]]]
     }
-    return [pwl [lindex $levels $start] $mapped $ramp $vdd]
+    return [list $clock [list $new {}]]
+}
+
+proc width_floor {ramp} {
+    return [format %.1f [expr {$ramp * 1e12 + 1.0}]]
+}
+
+proc width_deck {corner cell nodes} {
+    set points {}
+    set index 0
+    foreach pulse {active inactive} state {armed open} {
+        set base $index
+        foreach new {1 0} {
+            foreach slew $::constraint_slews i {0 1 2} {
+                set ramp [ramp_of $slew]
+                lassign [width_waves $pulse $new $ramp] clock data
+                if {$new == 1 && $i == 0} {
+                    lassign [list 0 $::first_step] seed step
+                } elseif {$new == 1} {
+                    lassign [list "results\[[expr {$index - 1}]\]" $::neighbour_step] seed step
+                } else {
+                    lassign [list "results\[[expr {$base + $i}]\]" $::neighbour_step] seed step
+                }
+                set lead [expr {$i == 0 ? [state_lines $corner $cell $state $new [width_edge $pulse] $nodes] : ""}]
+                lappend points [search_point $corner $cell $index \
+                    "active=[expr {$pulse eq "active"}] clock=$i data=$new" [width_edge $pulse] $ramp $clock $data $new \
+                    [width_floor $ramp] $seed $step 1 $lead 1]
+                incr index
+            }
+        }
+    }
+    return [list [search_fields $corner $cell $points 1 $nodes] $points]
 }
 
 # INPUT PINS
@@ -324,36 +538,46 @@ proc event_states {} {
     return $states
 }
 
+# Both pins move with the slew of the point.
 proc pins_deck {corner cell} {
     set info [corner_info $corner]
     set vdd [dict get $info vdd]
-    lassign [clock_levels $cell $vdd] inactive active
-    set levels [expr {$active > $inactive ? {0 1} : {1 0}}]
-    set clock {}
-    set data {}
-    set index 0
-    foreach {pin level label} $::events {
-        set at [expr {$::first + $index * $::event_spacing}]
-        if {$pin eq "clock"} { lappend clock [list $at $level] } else { lappend data [list $at $level] }
-        incr index
-    }
-    set stop [expr {$::first + $index * $::event_spacing - 1.5}]
-    set fields [list @CLOCK@ [pwl_levels 0 $clock ramp $levels $vdd] @DATA@ [pwl 0 $data ramp $vdd] \
-        @LOAD@ ${::constraint_load}p @STOP@ [ns $stop]]
     lassign [delay_grid $corner] slews
+    set first [pins_first $slews]
+    set fields [list @LOAD@ ${::constraint_load}p @STOP@ [ns [expr {$first + [llength $::events] / 3 * $::event_spacing - 1.4}]] \
+        @TSTEP@ $::tstep @PINS_MAX_STEP@ $::pins_max_step]
     set points {}
     foreach slew $slews i [range [llength $slews]] {
-        lappend points [list @RAMP@ [ramp_of $slew] @MEASURES@ [pins_measures $vdd [ramp_of $slew] $i]]
+        set ramp [ramp_of $slew]
+        set clock {}
+        set data {}
+        set index 0
+        foreach {pin level label} $::events {
+            set at [expr {$first + $index * $::event_spacing}]
+            if {$pin eq "clock"} {
+                lappend clock [list $at $ramp $level]
+            } else {
+                lappend data [list $at $ramp $level]
+            }
+            incr index
+        }
+        set waves [wave_lines vclk 0 $clock $vdd [clock_map $cell]][wave_lines vd 0 $data $vdd]
+        lappend points [list @WAVES@ $waves @MEASURES@ [pins_measures $vdd $ramp $i $first]]
     }
     return [list $fields $points]
 }
 
-proc pins_measures {vdd ramp slew_index} {
+# The first event comes late enough for the slowest ramp to start after zero.
+proc pins_first {slews} {
+    return [expr {max($::first, [ramp_of [lindex $slews end]] * 0.5e9 + 1.0)}]
+}
+
+proc pins_measures {vdd ramp slew_index first} {
     set text ""
     set row "row slew=$slew_index"
     set index 0
     foreach {pin level label} $::events {
-        set at [expr {$::first + $index * $::event_spacing}]
+        set at [expr {$first + $index * $::event_spacing}]
         set start [expr {$at - $ramp * 0.5e9}]
         set end [expr {$at + $::event_spacing - 1.5}]
         set charged [expr {$at + $ramp * 1e9 + 2.0}]
@@ -437,20 +661,23 @@ proc leakage_figures {rows where vdd} {
 }
 
 # HOLD UNDER MISMATCH
-# One process a sample: both data edges at the fastest and the slowest
-# constraint point, bisected in a bracket about the nominal hold.
-proc sigma_points {corner holds} {
+# One process a sample: both data edges at the diagonal point of each
+# clock-slew row, searched from the nominal hold in a narrow bracket.
+proc sigma_deck {corner cell holds nodes} {
     set points {}
+    set index 0
     foreach data_edge {rise fall} {
-        foreach index {0 2} {
-            set nominal [lindex [dict get $holds $data_edge] $index $index]
-            set pass [expr {$nominal + $::sigma_bracket}]
-            set failing [expr {$nominal - $::sigma_bracket}]
-            set point [lindex [constraint_points $corner hold $data_edge $pass $failing] [expr {$index * 4}]]
-            lappend points $point
+        foreach slew $::constraint_slews i {0 1 2} {
+            set ramp [ramp_of $slew]
+            lassign [constraint_waves hold $data_edge $ramp $ramp] new clock data
+            set nominal [lindex [dict get $holds $data_edge] $i $i]
+            set lead [expr {$i == 0 ? [state_lines $corner $cell armed $new $::late_edge $nodes] : ""}]
+            lappend points [search_point $corner $cell $index "rise=[expr {$data_edge eq "rise"}] clock=$i data=$i" \
+                $::late_edge $ramp $clock $data $new $::hold_floor $nominal $::sigma_step 1 $lead]
+            incr index
         }
     }
-    return $points
+    return [list [search_fields $corner $cell $points 0 $nodes] $points]
 }
 
 # RUNNING A DECK
@@ -486,21 +713,38 @@ proc delay_tables {rows where vdd count} {
     set tables [dict create]
     foreach row $rows {
         set point "$where point [value $row slew $where],[value $row load $where]"
-        check_level $point "before the rising capture" [value $row q_low $point] 0 $vdd
-        check_level $point "after the rising capture" [value $row q_high $point] 1 $vdd
-        check_level $point "after the falling capture" [value $row q_end $point] 0 $vdd
-        foreach key {cell_rise rise_transition cell_fall fall_transition rise_energy fall_energy} {
-            dict lappend tables $key [value $row $key $point]
-        }
+        set rising [value $row rising $where]
+        lassign [expr {$rising ? {rise 1} : {fall 0}}] edge level
+        check_level $point "before the [expr {$rising ? "rising" : "falling"}] capture" [value $row q_before $point] \
+            [expr {!$level}] $vdd
+        check_level $point "after the [expr {$rising ? "rising" : "falling"}] capture" [value $row q_after $point] \
+            $level $vdd
+        dict lappend tables cell_$edge [value $row delay $point]
+        dict lappend tables ${edge}_transition [value $row transition $point]
+        dict lappend tables ${edge}_energy [value $row energy $point]
     }
-    if {[llength $rows] != $count} { error "$where: [llength $rows] points, not $count" }
+    if {[llength $rows] != 2 * $count} { error "$where: [llength $rows] runs, not [expr {2 * $count}]" }
     return $tables
 }
 
 # Widths of D captured high, then low, at each clock slew.
+# Widths of D captured high, then low, at each clock slew, for the active
+# pulse and then the inactive one.
 proc wider_widths {widths} {
-    if {[llength $widths] != 6} { error "[llength $widths] widths, not 6" }
-    return [lmap one [lrange $widths 0 2] zero [lrange $widths 3 5] { expr {max($one, $zero)} }]
+    if {[llength $widths] != 12} { error "[llength $widths] widths, not 12" }
+    set figures [dict create]
+    foreach pulse {active inactive} first {0 6} {
+        set one [lrange $widths $first $first+2]
+        set zero [lrange $widths $first+3 $first+5]
+        dict set figures $pulse [lmap high $one low $zero { expr {max($high, $low)} }]
+    }
+    return $figures
+}
+
+# Nine constraints of each data edge, rise first.
+proc edge_tables {values} {
+    if {[llength $values] != 18} { error "[llength $values] constraints, not 18" }
+    return [dict create rise [lrange $values 0 8] fall [lrange $values 9 17]]
 }
 
 proc grid_rows {values count} {
@@ -511,39 +755,64 @@ proc grid_rows {values count} {
     return $rows
 }
 
-proc constraint_table {rows where vdd count {clamped 0}} {
-    if {[llength $rows] != $count} { error "$where: [llength $rows] points, not $count" }
+# A search ends with a pass within the resolution above a failure, or, where
+# clamped, with a floor that passes. It never ends on the ample value, which
+# was not probed at that point. The bracket is printed apart, because the
+# ends are printed to six digits only.
+proc search_result {row where resolution {clamped 0}} {
+    foreach key {ref pass_ok status tpass tfail bracket probes} {
+        if {![dict exists $row $key]} { error "$where: no figure $key" }
+    }
+    set tpass [dict get $row tpass]
+    set tfail [dict get $row tfail]
+    if {[dict get $row pass_ok] != 1} { error "$where: the ample value does not pass" }
+    switch -- [dict get $row status] {
+        1 {}
+        2 {
+            if {$clamped} { return $tpass }
+            error "$where: the failing end of the bracket passes at $tpass ps"
+        }
+        3 { error "$where: no bracket after [dict get $row probes] probes, pass $tpass ps, fail $tfail ps" }
+        default { error "$where: the search ended with status [dict get $row status]" }
+    }
+    if {$tpass >= $::ample} { error "$where: nothing short of the ample $::ample ps passes" }
+    set width [dict get $row bracket]
+    if {$width <= 0 || $width > $resolution} {
+        error "$where: search ended [format %.4g $width] ps wide, past $resolution ps"
+    }
+    return $tpass
+}
+
+proc search_table {rows where vdd count {clamped 0}} {
     set values {}
     foreach row $rows {
-        set point "$where point [value $row clock $where],[value $row data $where]"
+        set point "$where point [join [lmap {key value} [lrange $row 0 5] { string cat $key=$value }]]"
         check_level $point "before the test edge" [value $row q_before $point] [value $row old $point] $vdd
-        lappend values [bisection_result $row $point $::resolution $clamped]
+        lappend values [search_result $row $point $::resolution $clamped]
     }
+    if {[llength $rows] != $count} { error "$where: [llength $rows] points, not $count" }
     return $values
 }
 
 # FIGURES OF ONE DECK
 # deck name: template, builder and reader. The reader turns the rows into
 # the figures that the Liberty writer takes.
-proc deck_plan {corner cell deck} {
+proc deck_plan {corner cell deck netlist} {
     switch -glob -- $deck {
-        delay { return [list delay.sp [delay_deck $corner $cell]] }
-        setup_rise - setup_fall - hold_rise - hold_fall {
-            lassign [split $deck _] kind data_edge
-            return [list constraint.sp [constraint_deck $corner $cell $kind $data_edge]]
+        delay { return [list delay.sp [delay_deck $corner $cell [cell_nodes $netlist $cell]]] }
+        setup - hold {
+            return [list constraint.sp [constraint_deck $corner $cell $deck [cell_nodes $netlist $cell]]]
         }
-        width_active - width_inactive {
-            return [list constraint.sp [width_deck $corner $cell [lindex [split $deck _] 1]]]
-        }
+        width { return [list constraint.sp [width_deck $corner $cell [cell_nodes $netlist $cell]]] }
         pins { return [list pins.sp [pins_deck $corner $cell]] }
         leakage { return [list leakage.sp [leakage_deck $corner $cell]] }
         sigma_* {
-            if {$corner ni $::sigma_corners} { error "no mismatch samples at $corner" }
+            if {$corner ne $::sigma_corner} { error "no mismatch samples at $corner" }
             set holds [dict create]
-            foreach data_edge {rise fall} {
-                dict set holds $data_edge [grid_rows [load_figures $corner $cell hold_$data_edge] 3]
+            dict for {data_edge values} [load_figures $corner $cell hold] {
+                dict set holds $data_edge [grid_rows $values 3]
             }
-            return [list constraint.sp [list [constraint_fields $corner $cell hold] [sigma_points $corner $holds]]]
+            return [list constraint.sp [sigma_deck $corner $cell $holds [cell_nodes $netlist $cell]]]
         }
     }
     error "unknown deck $deck"
@@ -557,11 +826,11 @@ proc read_deck {corner cell deck rows} {
             lassign [delay_grid $corner] slews loads
             return [delay_tables $rows $where $vdd [expr {[llength $slews] * [llength $loads]}]]
         }
-        setup_* - hold_* { return [constraint_table $rows $where $vdd 9] }
-        width_* { return [wider_widths [constraint_table $rows $where $vdd 6 1]] }
+        setup - hold { return [edge_tables [search_table $rows $where $vdd 18]] }
+        width { return [wider_widths [search_table $rows $where $vdd 12 1]] }
         pins { return [pins_figures $cell $rows $where $vdd] }
         leakage { return [leakage_figures $rows $where $vdd] }
-        sigma_* { return [constraint_table $rows $where $vdd 4] }
+        sigma_* { return [search_table $rows $where $vdd 6] }
     }
     error "unknown deck $deck"
 }
@@ -596,7 +865,7 @@ proc characterise {corner cell deck netlist} {
     set files [models_file $models $process $mismatch]
     set defined [defined_models [join [lmap file $files {slurp $file}] \n]]
     check_models [used_models [slurp $netlist]] $defined $cell
-    lassign [deck_plan $corner $cell $deck] template plan
+    lassign [deck_plan $corner $cell $deck $netlist] template plan
     lassign $plan fields points
     set fields [concat [common_fields $corner $cell [file normalize $netlist] $models] $fields]
     write_deck $folder $deck [file join $::decks $template] $fields $points $seed

@@ -54,26 +54,6 @@ proc spice_value {text where} {
     return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
-# Element lines of one subcircuit as field lists, continuations joined.
-proc subckt_lines {text cell} {
-    regsub -all {\n\+} $text { } text
-    set lines {}
-    set inside 0
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $fields 0]]
-        if {$keyword eq ".subckt" && [lindex $fields 1] eq $cell} {
-            set inside 1
-            continue
-        }
-        if {!$inside || $keyword eq "" || [string index $keyword 0] eq "*"} continue
-        if {$keyword eq ".ends"} { return $lines }
-        lappend lines $fields
-    }
-    if {$inside} { error ".subckt $cell is never closed" }
-    error "no .subckt $cell in the netlist"
-}
-
 proc transistor {fields} {
     set line [join $fields]
     if {[llength $fields] < 6 || [lsearch -glob [lrange $fields 1 5] *=*] >= 0} {
@@ -189,71 +169,74 @@ proc check_clock_capacitance {corner cell netlist figures} {
         wiring [dict get $estimate wiring] devices [dict get $estimate devices]]
 }
 
+# ONE POINT OF A SEARCH DECK
+# A point of a deck with the lead-in of the state it starts from, which only
+# the first point of that state carries, and the reference of its row.
+proc deck_point {corner cell deck netlist index} {
+    set nodes [cell_nodes $netlist $cell]
+    switch -- $deck {
+        setup - hold { lassign [constraint_deck $corner $cell $deck $nodes] fields points }
+        width { lassign [width_deck $corner $cell $nodes] fields points }
+        default { error "no search deck $deck" }
+    }
+    if {$index < 0 || $index >= [llength $points]} { error "$deck has no point $index" }
+    set point [lindex $points $index]
+    for {set first $index} {[dict get [lindex $points $first] @LEAD_IN@] eq ""} {incr first -1} {}
+    dict set point @LEAD_IN@ [dict get [lindex $points $first] @LEAD_IN@]
+    dict set point @REFERENCE@ 1
+    return [list $fields $point]
+}
+
+proc deck_inputs {corner cell netlist folder} {
+    if {![file readable $netlist]} { error "netlist $netlist is missing" }
+    set models $folder.models.spice
+    file mkdir [file dirname $folder]
+    set files [models_file $models [dict get [corner_info $corner] process]]
+    check_models [used_models [slurp $netlist]] [defined_models [join [lmap file $files {slurp $file}] \n]] $cell
+    return [common_fields $corner $cell [file normalize $netlist] $models]
+}
+
+# SEARCH BY A WHOLE BRACKET
+# The point searched again from its floor by plain bisection, with no seed
+# and no interpolation, as the seeded search's second method.
+proc whole_bracket {corner cell deck index netlist folder} {
+    set where "$cell $corner $deck point $index, whole bracket"
+    set common [deck_inputs $corner $cell $netlist $folder]
+    lassign [deck_point $corner $cell $deck $netlist $index] fields point
+    dict set point @SEED@ 0
+    dict set point @START_MODE@ 0
+    dict set point @INDEX@ 0
+    dict set fields @AFTER_FLOOR@ 4
+    dict set fields @INTERPOLATE@ 0
+    dict set fields @COUNT@ 1
+    set name [file tail $folder]
+    write_deck $folder $name [file join $::decks constraint.sp] [concat $common $fields] [list $point]
+    set rows [run_deck $folder $name]
+    return [lindex [search_table $rows $where [dict get [corner_info $corner] vdd] 1 [expr {$deck eq "width"}]] 0]
+}
+
 # HOLD BY A SWEEP
-# The sweep deck keeps the circuit of constraint.sp and replaces its
-# control block. The pass test is the one the bisection uses, with the
-# reference delay from the run at the ample time.
-set sweep_span 20.0     ;# ps either side of the bisected hold
+# The sweep deck keeps the circuit and the probes of the search deck and
+# replaces its search with fixed values of tau. The pass test is the one the
+# search uses, with the reference delay from the run at the ample time.
+set sweep_span 20.0     ;# ps either side of the searched hold
 set sweep_step 2.0      ;# ps
 set sweep_agreement 2.0 ;# ps
-set sweep_title "* Hold of one grid point by a sweep of tau (ps)\n"
-set sweep_control {.control
-let sense = 0
-let target = 0
-let tlate = 0
-let ref = 0
-let before = 0
-let pass_ok = 0
-let ok = 0
-
-*@POINT
-alterparam ramp = @RAMP@
-alterparam data_ramp = @DATA_RAMP@
-alterparam old = @OLD@
-alterparam new = @NEW@
-let sense = @SENSE@
-let target = @TARGET@
-
-alterparam tau = @PASS@
-reset
-tran 1p @STOP@ 0 @MAX_STEP@
-meas tran q_before find v(q) at=@BEFORE@
-let before = q_before
-meas tran q_cross when v(q)=@MID@ @QEDGE@=1 td=@EDGE_START@
-let ref = (q_cross - @EDGE@) * 1e12
-let tlate = @EDGE@ + 1.1 * ref * 1e-12
-meas tran q_late find v(q) at=$&tlate
-meas tran q_end find v(q) at=@END@
-let pass_ok = (sense * (q_late - @MID@) gt 0) and (sense * (q_end - target) gt -0.1 * @VDD@)
-echo "row clock=@CLOCK_INDEX@ data=@DATA_INDEX@ old=@OLD@ q_before=$&before ref=$&ref pass_ok=$&pass_ok"
-
-foreach tau_value @TAUS@
-  alterparam tau = $tau_value
-  reset
-  tran 1p @STOP@ 0 @MAX_STEP@
-  meas tran q_late find v(q) at=$&tlate
-  meas tran q_end find v(q) at=@END@
-  let ok = (sense * (q_late - @MID@) gt 0) and (sense * (q_end - target) gt -0.1 * @VDD@)
-  echo "row tau=$tau_value ok=$&ok"
-end
-*@END
-.endc
-.end
-}
 
 proc sweep_template {path} {
     set text [slurp [file join $::decks constraint.sp]]
-    set title [string first \n $text]
-    set control [string first "\n.control\n" $text]
-    if {$title < 0 || $control < 0} { error "constraint.sp has no control block" }
-    spit $path "$::sweep_title[string range $text $title+1 $control]$::sweep_control"
-}
-
-proc middle_point {points} {
-    foreach point $points {
-        if {[dict get $point @CLOCK_INDEX@] == 1 && [dict get $point @DATA_INDEX@] == 1} { return $point }
-    }
-    error "no point at clock index 1 and data index 1"
+    set search [string first "\n* SEARCH\n" $text]
+    set end [string first "\n*@END\n" $text]
+    if {$search < 0 || $end < 0} { error "constraint.sp has no search block" }
+    set sweep {
+foreach tau_value @TAUS@
+  let tau = $tau_value
+  @PROBE@
+  let ok = (level gt 0) and end_ok
+  echo "row tau=$&tau ok=$&ok"
+end}
+    set head "row @ROW@ old=\$&old q_before=\$&before ref=\$&ref pass_ok=\$&pass_ok"
+    spit $path "[string range $text 0 $search]echo \"$head\"$sweep[string range $text $end end]"
 }
 
 proc sweep_taus {hold} {
@@ -283,36 +266,25 @@ proc sweep_result {rows taus where vdd} {
     return $first
 }
 
-proc hold_sweep {corner cell data_edge netlist figures folder} {
-    set where "$cell $corner hold_$data_edge sweep"
+# The middle point of the rise table of the hold deck.
+proc hold_sweep {corner cell netlist figures folder} {
+    set where "$cell $corner hold sweep"
     set holds [read_figures $figures]
-    if {[llength $holds] != 9} { error "$where: [llength $holds] holds in $figures, not 9" }
-    set hold [lindex $holds 4]
+    if {[catch {dict get $holds rise} rise] || [llength $rise] != 9} { error "$where: no nine rise holds in $figures" }
+    set hold [lindex $rise 4]
     if {![string is double -strict $hold]} { error "$where: hold '$hold' is no number" }
-    if {![file readable $netlist]} { error "$where: netlist $netlist is missing" }
-
-    # DECK
-    set info [corner_info $corner]
-    set name [file tail $folder]
-    file mkdir [file dirname $folder]
-    set models $folder.models.spice
-    set files [models_file $models [dict get $info process]]
-    check_models [used_models [slurp $netlist]] [defined_models [join [lmap file $files {slurp $file}] \n]] $cell
-    set template $folder.template.sp
-    sweep_template $template
-    lassign $::hold_bracket pass failing
-    set point [middle_point [constraint_points $corner hold $data_edge $pass $failing]]
+    set common [deck_inputs $corner $cell $netlist $folder]
+    lassign [deck_point $corner $cell hold $netlist 4] fields point
     set taus [sweep_taus $hold]
     dict set point @TAUS@ [join $taus]
-    set fields [concat [common_fields $corner $cell [file normalize $netlist] $models] \
-        [constraint_fields $corner $cell hold]]
-    write_deck $folder $name $template $fields [list $point]
-
-    # RESULT
+    set name [file tail $folder]
+    set template $folder.template.sp
+    sweep_template $template
+    write_deck $folder $name $template [concat $common $fields] [list $point]
     set rows [run_deck $folder $name]
-    set first [sweep_result $rows $taus $where [dict get $info vdd]]
+    set first [sweep_result $rows $taus $where [dict get [corner_info $corner] vdd]]
     if {abs($first - $hold) > $::sweep_agreement} {
-        error "$where: first pass at $first ps against the bisected $hold ps, past $::sweep_agreement ps"
+        error "$where: first pass at $first ps against the searched $hold ps, past $::sweep_agreement ps"
     }
     return [dict create hold $hold first $first points [lmap row [lrange $rows 1 end] { dict values $row }]]
 }
@@ -338,7 +310,7 @@ switch -- [lindex $argv 0] {
             [dict get $result characterised] [dict get $result ratio]]
     }
     hold {
-        if {[catch {hold_sweep $corner $cell rise $netlist [result_folder $corner $cell hold_rise]/figures.txt \
+        if {[catch {hold_sweep $corner $cell $netlist [result_folder $corner $cell hold]/figures.txt \
             [file join $root build crosscheck hold_rise_$corner]} result]} {
             puts stderr "crosscheck: $result"
             exit 1

@@ -61,41 +61,48 @@ proc max_load {loads transitions limit} {
 }
 
 # HOLD GUARD BAND
-# The largest relative deviation of the hold over the mismatch samples, at
-# the points and corners that were sampled, in both data edges.
-proc guard_fraction {cell} {
-    set largest 0.0
+# Four standard deviations of the hold under mismatch, in ps, one band for
+# each clock-slew row of each hold table, from the samples of that row at
+# the sampled corner. A band never scales with the nominal hold, which a
+# later design may bring near zero while its spread stays.
+proc guard_bands {cell} {
+    set corner $::sigma_corner
+    set samples {}
+    for {set seed 1} {$seed <= $::samples} {incr seed} {
+        lappend samples [load_figures $corner $cell sigma_$seed]
+    }
+    set holds [load_figures $corner $cell hold]
+    set bands [dict create]
     set report ""
-    foreach corner $::sigma_corners {
-        set samples {}
-        for {set seed 1} {$seed <= $::samples} {incr seed} {
-            lappend samples [load_figures $corner $cell sigma_$seed]
-        }
-        set position 0
-        foreach data_edge {rise fall} {
-            set holds [grid_rows [load_figures $corner $cell hold_$data_edge] 3]
-            foreach index {0 2} {
-                set nominal [lindex $holds $index $index]
-                set values [lmap sample $samples { lindex $sample $position }]
-                lassign [statistics $values] mean sigma
-                set fraction [relative_sigma $sigma $nominal "$cell $corner hold $data_edge point $index,$index"]
-                append report [format "%s %s %s %d %.2f %.2f %.2f %.4f\n" $cell $corner $data_edge $index \
-                    $nominal $mean $sigma $fraction]
-                set largest [expr {max($largest, $fraction)}]
-                incr position
-            }
+    foreach data_edge {rise fall} first {0 3} {
+        set rows [grid_rows [dict get $holds $data_edge] 3]
+        foreach row {0 1 2} {
+            set values [lmap sample $samples { sample_value $sample [expr {$first + $row}] "$cell sigma" }]
+            lassign [statistics $values] mean sigma
+            set band [expr {$::guard_sigmas * $sigma}]
+            dict lappend bands $data_edge $band
+            append report [format "%s %s %s %d %.2f %.2f %.2f %.2f\n" $cell $corner $data_edge $row \
+                [lindex $rows $row $row] $mean $sigma $band]
         }
     }
-    return [list $largest $report]
+    return [list $bands $report]
 }
 
-proc relative_sigma {sigma nominal where} {
-    if {abs($nominal) < 1.0} { error "$where: nominal hold [format %.3f $nominal] ps is too small to scale a guard band" }
-    return [expr {$sigma / abs($nominal)}]
+proc sample_value {sample index where} {
+    if {[llength $sample] != 6} { error "$where: [llength $sample] holds in a sample, not 6" }
+    return [lindex $sample $index]
 }
 
-proc guarded {values fraction} {
-    return [lmap value $values { expr {$value + $::guard_sigmas * $fraction * abs($value)} }]
+# Each row of a 3 by 3 table takes its own band.
+proc guarded {values bands} {
+    if {[llength $values] != 9 || [llength $bands] != 3} {
+        error "[llength $values] holds and [llength $bands] bands, not 9 and 3"
+    }
+    set guarded {}
+    foreach value $values index [range 9] {
+        lappend guarded [expr {$value + [lindex $bands [expr {$index / 3}]]}]
+    }
+    return $guarded
 }
 
 # CELL GROUP
@@ -151,7 +158,7 @@ proc pin_head {indent name capacitance rise fall clock} {
     return $text
 }
 
-proc cell_text {corner cell fraction} {
+proc cell_text {corner cell bands} {
     set info [corner_info $corner]
     set vdd [dict get $info vdd]
     set clock [dict get [cell_info $cell] clock]
@@ -203,8 +210,7 @@ proc cell_text {corner cell fraction} {
         append text [power_group 8 "(D&Q)|(!D&!Q)" $active_same $inactive_same $slews]
         append text [power_group 8 "(D&!Q)|(!D&Q)" $zero $inactive_differ $slews]
     }
-    set widths [dict create active [load_figures $corner $cell width_active] \
-        inactive [load_figures $corner $cell width_inactive]]
+    set widths [load_figures $corner $cell width]
     lassign [expr {$edge eq "fall" ? {inactive active} : {active inactive}}] high low
     append text "            timing () \{\n"
     append text [table_text 16 fall_constraint constraint_3_0_1 [list $::constraint_slews] \
@@ -227,11 +233,12 @@ proc cell_text {corner cell fraction} {
     }
     set suffix [expr {$edge eq "fall" ? "falling" : "rising"}]
     foreach kind {setup hold} {
-        set rise [load_figures $corner $cell ${kind}_rise]
-        set fall [load_figures $corner $cell ${kind}_fall]
+        set tables [load_figures $corner $cell $kind]
+        set rise [dict get $tables rise]
+        set fall [dict get $tables fall]
         if {$kind eq "hold" && [dict get [cell_info $cell] guard]} {
-            set rise [guarded $rise $fraction]
-            set fall [guarded $fall $fraction]
+            set rise [guarded $rise [dict get $bands rise]]
+            set fall [guarded $fall [dict get $bands fall]]
         }
         append text "            timing () \{\n"
         append text [table_text 16 fall_constraint vio_3_3_1 $constraint_axes [grid_rows $fall 3] 1e-3]
@@ -331,12 +338,12 @@ proc library_head {corner name} {
 proc write_liberty {corner output name cells} {
     set text [library_head $corner $name]
     foreach cell $cells {
-        set fraction 0.0
+        set bands {}
         if {[dict get [cell_info $cell] guard]} {
-            lassign [guard_fraction $cell] fraction report
+            lassign [guard_bands $cell] bands report
             spit [file join $::char_out guard_$cell.txt] $report
         }
-        append text [cell_text $corner $cell $fraction]
+        append text [cell_text $corner $cell $bands]
     }
     append text "\}\n"
     file mkdir [file dirname $output]

@@ -89,3 +89,49 @@ proc instance {cell ports clock_pin} {
     if {[llength $ports] != [dict size $nodes]} { error "$cell has ports $ports" }
     return "$line $cell"
 }
+
+# Element lines of one subcircuit as field lists, continuations joined.
+proc subckt_lines {text cell} {
+    regsub -all {\n\+} $text { } text
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt" && [lindex $fields 1] eq $cell} {
+            set inside 1
+            continue
+        }
+        if {!$inside || $keyword eq "" || [string index $keyword 0] eq "*"} continue
+        if {$keyword eq ".ends"} { return $lines }
+        lappend lines $fields
+    }
+    if {$inside} { error ".subckt $cell is never closed" }
+    error "no .subckt $cell in the netlist"
+}
+
+# Nets of the cell that hold its state: every net of its element lines but
+# the ports, as the instance Xdut names them, and Q at the top level.
+proc state_nodes {text cell} {
+    set ports [string tolower [subckt_ports $text $cell]]
+    set nets {}
+    foreach fields [subckt_lines $text $cell] {
+        set kind [string toupper [string index [lindex $fields 0] 0]]
+        switch -- $kind {
+            X {
+                set bare [lsearch -all -inline -not [lrange $fields 1 end] *=*]
+                set nodes [lrange $bare 0 end-1]
+            }
+            R - C { set nodes [lrange $fields 1 2] }
+            default { error "unexpected element in $cell: [join $fields]" }
+        }
+        foreach node $nodes { lappend nets [string tolower $node] }
+    }
+    set nodes {}
+    foreach net [lsort -unique $nets] {
+        if {$net in $ports || $net eq "0"} continue
+        lappend nodes xdut.$net
+    }
+    if {"q" in $ports} { lappend nodes q }
+    return $nodes
+}

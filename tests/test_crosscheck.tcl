@@ -9,7 +9,7 @@ set cell deflux_hd__cgdfxtn_1
 set cases [file join $root tests cases]
 set netlist [file join $root build extracted $cell.spice]
 set pins_figures [result_folder $corner $cell pins]/figures.txt
-set hold_figures [result_folder $corner $cell hold_rise]/figures.txt
+set hold_figures [result_folder $corner $cell hold]/figures.txt
 set runs [file join $root build crosscheck]
 
 # CLOCK PIN CAPACITANCE
@@ -75,14 +75,14 @@ test cross-capacitance-13 {pins figures without clock charges fail} -setup {
 } -returnCodes error -result {no clock charge for a rising edge}
 
 # HOLD BY A SWEEP
-test cross-hold-1 {the sweep's first passing tau is within 2 ps of the bisected hold at the middle point} -body {
-    set result [hold_sweep $corner $cell rise $netlist $hold_figures $runs/test_hold_rise_$corner]
+test cross-hold-1 {the sweep's first passing tau is within 2 ps of the searched hold at the middle point} -body {
+    set result [hold_sweep $corner $cell $netlist $hold_figures $runs/test_hold_rise_$corner]
     list [expr {abs([dict get $result first] - [dict get $result hold]) <= 2.0}] \
         [string trim [slurp $runs/test_hold_rise_$corner/.spiceinit]]
 } -result {1 {set num_threads=1}}
 
 test cross-hold-2 {a missing figures file fails before any run} -body {
-    list [catch {hold_sweep $corner $cell rise $netlist $cases/crosscheck_missing.txt $runs/test_missing} message] \
+    list [catch {hold_sweep $corner $cell $netlist $cases/crosscheck_missing.txt $runs/test_missing} message] \
         $message [file exists $runs/test_missing]
 } -match glob -result {1 {no figures, */crosscheck_missing.txt is missing} 0}
 
@@ -97,5 +97,36 @@ test cross-hold-4 {a failure above a pass fails} -body {
     sweep_result {{clock 1 data 1 old 1 q_before 1.8 ref 664.38 pass_ok 1}
         {tau 449.421 ok 0} {tau 451.421 ok 1} {tau 453.421 ok 0}} $taus deck 1.8
 } -returnCodes error -result {deck: fails at 453.421 ps above a pass at 451.421 ps}
+
+test cross-hold-5 {a figures file without nine rise holds fails} -body {
+    hold_sweep $corner $cell $netlist [makeFile "fall {1 2 3}" holds_without_rise.txt] $runs/test_norise
+} -returnCodes error -match glob -result {*hold sweep: no nine rise holds in *holds_without_rise.txt}
+
+# SEEDED AGAINST WHOLE BRACKET
+# The seeded result of one point, read from its deck's log in the build.
+proc seeded {deck index} {
+    set rows [parse_rows $deck [slurp [result_folder $::corner $::cell $deck]/$deck.log]]
+    return [dict get [lindex $rows $index] tpass]
+}
+
+# setup point 6: rise, clock slew 1.5 ns, data 0.01 ns, whose neighbour one
+# row up is about 300 ps away. hold point 4: the middle of the rise table.
+# width point 0: the active pulse at the fastest slew; point 1 the same at
+# 0.5 ns, which its floor clamps.
+foreach {deck index} {setup 6 hold 4 width 0 width 1} {
+    test cross-search-$deck-$index "the seeded search of $deck point $index agrees with a whole bracket within 1 ps" -body {
+        set whole [whole_bracket $corner $cell $deck $index $netlist $runs/whole_${deck}_$index]
+        set seed [seeded $deck $index]
+        expr {abs($whole - $seed) <= 1.0 ? "agree" : "seeded $seed ps against whole $whole ps"}
+    } -result agree
+}
+
+test cross-search-clamped {the width point at 0.5 ns is clamped to its floor in both searches} -body {
+    list [seeded width 1] [whole_bracket $corner $cell width 1 $netlist $runs/whole_width_1b]
+} -result {834.3 834.3}
+
+test cross-search-point {a point past the end of a deck fails} -body {
+    deck_point $corner $cell setup $netlist 18
+} -returnCodes error -result {setup has no point 18}
 
 cleanupTests

@@ -1,23 +1,22 @@
-* Input pin energy and charge, and leakage, through a sequence of states
+* Input pin energy and charge through a sequence of states
 .include @MODELS@
 .include @NETLIST@
-.param vdd=@VDD@ ramp=100p
 .temp @TEMP@
 .option klu method=gear trtol=0.15
 
-Vdd vpwr 0 {vdd}
-Vclk clk 0 PWL(@CLOCK@)
-Vd d 0 PWL(@DATA@)
+Vdd vpwr 0 @VDD@
+Vclk clk 0 PWL(0 0 1 0)
+Vd d 0 PWL(0 0 1 0)
 @INSTANCE@
 Cload q 0 @LOAD@
 
 .control
+save q vdd#branch vclk#branch vd#branch
 *@POINT
-alterparam ramp = @RAMP@
-reset
-tran 1p @STOP@ 0 @MAX_STEP@
-let power = -(@VDD@ * i(vdd) + v(clk) * i(vclk) + v(d) * i(vd))
+@WAVES@
+tran @TSTEP@ @STOP@ 0 @PINS_MAX_STEP@
 @MEASURES@
+destroy all
 *@END
 .endc
 .end

@@ -119,23 +119,23 @@ library ("deflux_hd__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("CLK_N") {
-            capacitance : 0.001914;
+            capacitance : 0.001919;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.002057;
+            fall_capacitance : 0.002059;
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001772;
+            rise_capacitance : 0.001780;
             internal_power () {
                 when : "(D&Q)|(!D&!Q)";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.004784, 0.004912, 0.005037, 0.005058, 0.005081, 0.005147, 0.005158");
+                    values("0.004927, 0.004998, 0.005023, 0.005066, 0.005059, 0.005154, 0.005158");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.002497, 0.002584, 0.002367, 0.002340, 0.002310, 0.002297, 0.002378");
+                    values("0.002402, 0.002547, 0.002355, 0.002325, 0.002291, 0.002273, 0.002393");
                 }
             }
             internal_power () {
@@ -146,90 +146,90 @@ library ("deflux_hd__ff_n40C_1v95") {
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.050316, 0.050311, 0.049921, 0.049687, 0.049800, 0.051553, 0.056787");
+                    values("0.050328, 0.050173, 0.049932, 0.049695, 0.049846, 0.051532, 0.056800");
                 }
             }
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.177086, 0.834300, 2.501000");
+                    values("0.177700, 0.834300, 2.501000");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.382498, 0.834300, 2.501000");
+                    values("0.383026, 0.834300, 2.501000");
                 }
                 timing_type : "min_pulse_width";
             }
         }
         pin ("D") {
-            capacitance : 0.001750;
+            capacitance : 0.001747;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.001755;
+            fall_capacitance : 0.001745;
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001744;
+            rise_capacitance : 0.001748;
             internal_power () {
                 when : "!CLK_N&!Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.030023, 0.029805, 0.029670, 0.029623, 0.029677, 0.030853, 0.032499");
+                    values("0.030091, 0.029895, 0.029676, 0.029636, 0.029674, 0.030740, 0.032489");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.024894, 0.024833, 0.024435, 0.024031, 0.023775, 0.024211, 0.026061");
+                    values("0.024897, 0.024833, 0.024514, 0.024031, 0.023775, 0.024241, 0.026061");
                 }
             }
             internal_power () {
                 when : "!CLK_N&Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.038791, 0.038578, 0.038419, 0.038463, 0.038459, 0.039690, 0.041653");
+                    values("0.038824, 0.038666, 0.038437, 0.038436, 0.038458, 0.039754, 0.041643");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.021504, 0.021482, 0.021232, 0.020943, 0.021018, 0.021639, 0.023672");
+                    values("0.021426, 0.021344, 0.021164, 0.020928, 0.020957, 0.021600, 0.023689");
                 }
             }
             internal_power () {
                 when : "CLK_N&!Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.025021, 0.024924, 0.024661, 0.024586, 0.024748, 0.025761, 0.027546");
+                    values("0.025087, 0.024866, 0.024660, 0.024577, 0.024749, 0.025788, 0.027546");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.081393, 0.081306, 0.080926, 0.080591, 0.080161, 0.080537, 0.082489");
+                    values("0.081315, 0.081246, 0.081082, 0.080546, 0.080155, 0.080740, 0.082489");
                 }
             }
             internal_power () {
                 when : "CLK_N&Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.095052, 0.094904, 0.094727, 0.094682, 0.094605, 0.095586, 0.097827");
+                    values("0.095181, 0.094972, 0.094750, 0.094785, 0.094514, 0.095669, 0.097827");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.017166, 0.017146, 0.016905, 0.016684, 0.016723, 0.017331, 0.019451");
+                    values("0.017094, 0.017155, 0.016851, 0.016685, 0.016688, 0.017323, 0.019451");
                 }
             }
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.592285, 0.764832, 1.005860", \
-                        "0.633911, 0.805786, 1.047490", \
-                        "0.848755, 1.021300, 1.263000");
+                    values("0.592412, 0.765788, 1.006630", \
+                        "0.634412, 0.807788, 1.049630", \
+                        "0.848412, 1.020790, 1.262630");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.550659, 0.607727, 0.584229", \
-                        "0.589600, 0.646667, 0.623169", \
-                        "0.811829, 0.870911, 0.846069");
+                    values("0.550367, 0.608200, 0.584450", \
+                        "0.589367, 0.647200, 0.624450", \
+                        "0.812367, 0.871200, 0.846450");
                 }
                 timing_type : "setup_falling";
             }
@@ -237,17 +237,17 @@ library ("deflux_hd__ff_n40C_1v95") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.410409, 0.130658, -0.111030", \
-                        "0.665751, 0.386939, -0.003159", \
-                        "1.041256, 0.767138, 0.371919");
+                    values("0.407742, 0.207742, -0.070258", \
+                        "0.599042, 0.401042, 0.118042", \
+                        "0.947194, 0.751194, 0.469194");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.370981, 0.305268, 0.471428", \
-                        "0.626324, 0.555917, 0.702363", \
-                        "0.996195, 0.918278, 1.009338");
+                    values("0.375769, 0.328769, 0.448779", \
+                        "0.565142, 0.515142, 0.619994", \
+                        "0.973146, 0.917146, 0.982424");
                 }
                 timing_type : "hold_falling";
             }
@@ -259,28 +259,28 @@ library ("deflux_hd__ff_n40C_1v95") {
                 fall_power ("power_outputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001375, 0.003780, 0.010394, 0.028580, 0.078583, 0.216074");
-                    values("0.106970, 0.107002, 0.107168, 0.107511, 0.107819, 0.108015, 0.108042", \
-                        "0.106766, 0.106795, 0.106962, 0.107303, 0.107612, 0.107816, 0.107833", \
-                        "0.106478, 0.106509, 0.106675, 0.107019, 0.107325, 0.107529, 0.107549", \
-                        "0.106226, 0.106254, 0.106424, 0.106765, 0.107073, 0.107276, 0.107294", \
-                        "0.106398, 0.106428, 0.106596, 0.106937, 0.107244, 0.107446, 0.107466", \
-                        "0.108452, 0.108482, 0.108650, 0.108986, 0.109289, 0.109491, 0.109508", \
-                        "0.114110, 0.114142, 0.114312, 0.114642, 0.114926, 0.115144, 0.115166");
+                    values("0.106837, 0.106873, 0.107051, 0.107407, 0.107680, 0.107929, 0.107915", \
+                        "0.106690, 0.106727, 0.106904, 0.107259, 0.107533, 0.107782, 0.107768", \
+                        "0.106410, 0.106447, 0.106624, 0.106979, 0.107252, 0.107501, 0.107487", \
+                        "0.106195, 0.106230, 0.106408, 0.106766, 0.107040, 0.107289, 0.107275", \
+                        "0.106359, 0.106398, 0.106573, 0.106930, 0.107204, 0.107453, 0.107438", \
+                        "0.108445, 0.108481, 0.108663, 0.109016, 0.109281, 0.109521, 0.109509", \
+                        "0.114080, 0.114131, 0.114318, 0.114666, 0.114911, 0.115156, 0.115148");
                 }
                 related_pin : "CLK_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001375, 0.003780, 0.010394, 0.028580, 0.078583, 0.216074");
-                    values("0.107665, 0.107667, 0.107766, 0.108050, 0.108303, 0.108294, 0.100128", \
-                        "0.107464, 0.107463, 0.107557, 0.107843, 0.108099, 0.108136, 0.099894", \
-                        "0.107174, 0.107173, 0.107272, 0.107557, 0.107813, 0.107850, 0.099613", \
-                        "0.106924, 0.106922, 0.107019, 0.107304, 0.107561, 0.107594, 0.098406", \
-                        "0.107127, 0.107124, 0.107220, 0.107494, 0.107748, 0.107798, 0.097912", \
-                        "0.109402, 0.109392, 0.109469, 0.109702, 0.109941, 0.110010, 0.099240", \
-                        "0.115579, 0.115543, 0.115571, 0.115742, 0.115978, 0.116020, 0.101768");
+                    values("0.107460, 0.107466, 0.107554, 0.107810, 0.107852, 0.107503, 0.099506", \
+                        "0.107318, 0.107323, 0.107411, 0.107669, 0.107709, 0.107360, 0.099316", \
+                        "0.107034, 0.107040, 0.107127, 0.107384, 0.107426, 0.107077, 0.098914", \
+                        "0.106826, 0.106836, 0.106919, 0.107176, 0.107222, 0.106875, 0.098748", \
+                        "0.107030, 0.107028, 0.107110, 0.107362, 0.107408, 0.107098, 0.097924", \
+                        "0.109326, 0.109312, 0.109387, 0.109581, 0.109598, 0.109318, 0.098698", \
+                        "0.115498, 0.115460, 0.115481, 0.115626, 0.115738, 0.115314, 0.100864");
                 }
             }
-            max_capacitance : 0.144123;
+            max_capacitance : 0.143960;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -288,47 +288,47 @@ library ("deflux_hd__ff_n40C_1v95") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001375, 0.003780, 0.010394, 0.028580, 0.078583, 0.216074");
-                    values("0.307920, 0.315400, 0.331040, 0.361400, 0.421850, 0.560190, 0.926090", \
-                        "0.312350, 0.319810, 0.335470, 0.365830, 0.426270, 0.564610, 0.930520", \
-                        "0.323430, 0.330890, 0.346540, 0.376900, 0.437350, 0.575680, 0.941590", \
-                        "0.351010, 0.358470, 0.374120, 0.404510, 0.464920, 0.603260, 0.969180", \
-                        "0.414980, 0.422440, 0.438110, 0.468480, 0.528890, 0.667250, 1.033200", \
-                        "0.529550, 0.537020, 0.552670, 0.582990, 0.643470, 0.781820, 1.147790", \
-                        "0.718700, 0.726190, 0.741860, 0.772170, 0.832680, 0.970930, 1.336790");
+                    values("0.308439, 0.315940, 0.331658, 0.362086, 0.422759, 0.561073, 0.927024", \
+                        "0.312869, 0.320349, 0.336080, 0.366512, 0.427183, 0.565497, 0.931448", \
+                        "0.323944, 0.331423, 0.347154, 0.377586, 0.438257, 0.576571, 0.942522", \
+                        "0.351510, 0.359029, 0.374732, 0.405167, 0.465840, 0.604159, 0.970051", \
+                        "0.415351, 0.422842, 0.438558, 0.468983, 0.529662, 0.667998, 1.033970", \
+                        "0.530034, 0.537546, 0.553202, 0.583626, 0.644313, 0.782636, 1.148610", \
+                        "0.719211, 0.726722, 0.742451, 0.772842, 0.833536, 0.971801, 1.337670");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001375, 0.003780, 0.010394, 0.028580, 0.078583, 0.216074");
-                    values("0.209900, 0.220750, 0.246140, 0.302210, 0.435520, 0.794270, 1.782490", \
-                        "0.214330, 0.225180, 0.250560, 0.306630, 0.439940, 0.798680, 1.786920", \
-                        "0.225400, 0.236240, 0.261640, 0.317700, 0.451030, 0.809760, 1.797980", \
-                        "0.252990, 0.263830, 0.289220, 0.345290, 0.478610, 0.837350, 1.825160", \
-                        "0.317030, 0.327890, 0.353300, 0.409370, 0.542690, 0.901450, 1.889520", \
-                        "0.432360, 0.443360, 0.468970, 0.525150, 0.658500, 1.017340, 2.005690", \
-                        "0.623390, 0.634720, 0.660720, 0.717140, 0.850580, 1.209480, 2.197900");
+                    values("0.210308, 0.221125, 0.246531, 0.302618, 0.435924, 0.794614, 1.782470", \
+                        "0.214744, 0.225561, 0.250969, 0.307061, 0.440361, 0.799051, 1.786910", \
+                        "0.225811, 0.236629, 0.262035, 0.318122, 0.451430, 0.810120, 1.797950", \
+                        "0.253411, 0.264236, 0.289659, 0.345714, 0.479069, 0.837757, 1.826090", \
+                        "0.317322, 0.328146, 0.353567, 0.409630, 0.542973, 0.901831, 1.889610", \
+                        "0.432706, 0.443673, 0.469271, 0.525445, 0.658811, 1.017740, 2.006280", \
+                        "0.623740, 0.635013, 0.660991, 0.717442, 0.850936, 1.209880, 2.198450");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001375, 0.003780, 0.010394, 0.028580, 0.078583, 0.216074");
-                    values("0.027800, 0.032500, 0.042920, 0.066830, 0.127230, 0.297160, 0.786880", \
-                        "0.027790, 0.032490, 0.042920, 0.066840, 0.127220, 0.297070, 0.786900", \
-                        "0.027800, 0.032490, 0.042910, 0.066840, 0.127220, 0.297280, 0.786860", \
-                        "0.027800, 0.032480, 0.042920, 0.066790, 0.127220, 0.297260, 0.786900", \
-                        "0.027790, 0.032480, 0.042900, 0.066790, 0.127240, 0.297360, 0.786920", \
-                        "0.027810, 0.032480, 0.042880, 0.066830, 0.127250, 0.297270, 0.786940", \
-                        "0.027830, 0.032520, 0.042910, 0.066860, 0.127250, 0.297090, 0.786900");
+                    values("0.028008, 0.032701, 0.043102, 0.067210, 0.127788, 0.297907, 0.787563", \
+                        "0.028011, 0.032697, 0.043104, 0.067209, 0.127790, 0.297906, 0.787529", \
+                        "0.028010, 0.032697, 0.043103, 0.067206, 0.127791, 0.297908, 0.787595", \
+                        "0.028002, 0.032689, 0.043090, 0.067202, 0.127831, 0.297922, 0.788323", \
+                        "0.028018, 0.032681, 0.043085, 0.067068, 0.127838, 0.297946, 0.787544", \
+                        "0.028028, 0.032675, 0.043075, 0.067039, 0.127900, 0.297834, 0.788222", \
+                        "0.028043, 0.032721, 0.043122, 0.067203, 0.127809, 0.297677, 0.788419");
                 }
                 related_pin : "CLK_N";
                 rise_transition ("del_1_7_7") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001375, 0.003780, 0.010394, 0.028580, 0.078583, 0.216074");
-                    values("0.035030, 0.045460, 0.071130, 0.132700, 0.310330, 0.823640, 2.242430", \
-                        "0.035020, 0.045500, 0.071150, 0.132690, 0.310330, 0.823710, 2.242400", \
-                        "0.035030, 0.045480, 0.071120, 0.132680, 0.310340, 0.823690, 2.242450", \
-                        "0.035010, 0.045450, 0.071120, 0.132750, 0.310340, 0.823530, 2.241130", \
-                        "0.035110, 0.045560, 0.071200, 0.132780, 0.310370, 0.823320, 2.242120", \
-                        "0.035950, 0.046430, 0.071960, 0.133250, 0.310520, 0.823310, 2.242340", \
-                        "0.037970, 0.048340, 0.073510, 0.134220, 0.311030, 0.823450, 2.242450");
+                    values("0.035281, 0.045637, 0.071310, 0.132891, 0.310660, 0.823602, 2.243850", \
+                        "0.035280, 0.045638, 0.071311, 0.132863, 0.310662, 0.823601, 2.243830", \
+                        "0.035280, 0.045638, 0.071310, 0.132894, 0.310660, 0.823606, 2.243920", \
+                        "0.035297, 0.045634, 0.071303, 0.132842, 0.310670, 0.823674, 2.245340", \
+                        "0.035282, 0.045715, 0.071367, 0.132996, 0.310695, 0.824295, 2.243780", \
+                        "0.036223, 0.046561, 0.072105, 0.133411, 0.311084, 0.824158, 2.244590", \
+                        "0.038203, 0.048493, 0.073752, 0.134348, 0.311260, 0.823849, 2.244770");
                 }
                 timing_sense : "non_unate";
                 timing_type : "falling_edge";

@@ -119,23 +119,23 @@ library ("deflux_hd__fs_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK_N") {
-            capacitance : 0.001986;
+            capacitance : 0.001995;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.002095;
+            fall_capacitance : 0.002125;
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001877;
+            rise_capacitance : 0.001866;
             internal_power () {
                 when : "(D&Q)|(!D&!Q)";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.003425, 0.003503, 0.003597, 0.003566, 0.003655, 0.003684, 0.003811");
+                    values("0.003507, 0.003496, 0.003519, 0.003624, 0.003647, 0.003678, 0.003796");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.001580, 0.001435, 0.001437, 0.001393, 0.001338, 0.001247, -0.002443");
+                    values("0.001550, 0.001435, 0.001418, 0.001405, 0.001350, 0.001255, -0.002440");
                 }
             }
             internal_power () {
@@ -146,90 +146,90 @@ library ("deflux_hd__fs_100C_1v60") {
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.033661, 0.033563, 0.033349, 0.033163, 0.033423, 0.036428, 0.039648");
+                    values("0.033703, 0.033514, 0.033298, 0.033132, 0.033422, 0.036436, 0.039645");
                 }
             }
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.284480, 0.834300, 2.501000");
+                    values("0.285700, 0.834300, 2.501000");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.772866, 0.996120, 2.501000");
+                    values("0.773199, 0.995774, 2.501000");
                 }
                 timing_type : "min_pulse_width";
             }
         }
         pin ("D") {
-            capacitance : 0.001708;
+            capacitance : 0.001727;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.001722;
+            fall_capacitance : 0.001723;
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001694;
+            rise_capacitance : 0.001731;
             internal_power () {
                 when : "!CLK_N&!Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.019613, 0.019533, 0.019395, 0.019309, 0.019508, 0.020220, 0.028535");
+                    values("0.019653, 0.019533, 0.019413, 0.019333, 0.019458, 0.020205, 0.028535");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.017658, 0.017497, 0.017311, 0.016968, 0.016757, 0.017291, 0.016458");
+                    values("0.017598, 0.017498, 0.017289, 0.016936, 0.016764, 0.017290, 0.016382");
                 }
             }
             internal_power () {
                 when : "!CLK_N&Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.026546, 0.026415, 0.026308, 0.026340, 0.026530, 0.027512, 0.033969");
+                    values("0.026559, 0.026400, 0.026329, 0.026235, 0.026520, 0.027513, 0.033978");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.014130, 0.013951, 0.013809, 0.013543, 0.013611, 0.014385, 0.022716");
+                    values("0.014139, 0.014085, 0.013795, 0.013541, 0.013637, 0.014385, 0.022715");
                 }
             }
             internal_power () {
                 when : "CLK_N&!Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.016751, 0.016710, 0.016483, 0.016444, 0.016586, 0.017347, 0.014841");
+                    values("0.016750, 0.016672, 0.016482, 0.016455, 0.016567, 0.017349, 0.014839");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.055249, 0.055029, 0.054975, 0.054554, 0.054361, 0.054803, 0.054531");
+                    values("0.055250, 0.055029, 0.054878, 0.054507, 0.054363, 0.054803, 0.054531");
                 }
             }
             internal_power () {
                 when : "CLK_N&Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.063781, 0.063615, 0.063573, 0.063538, 0.063720, 0.064853, 0.071960");
+                    values("0.063806, 0.063609, 0.063544, 0.063571, 0.063721, 0.064853, 0.071959");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.011740, 0.011682, 0.011424, 0.011166, 0.011256, 0.012000, 0.009318");
+                    values("0.011684, 0.011592, 0.011445, 0.011146, 0.011327, 0.012000, 0.009318");
                 }
             }
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("1.102540, 1.269710, 1.442930", \
-                        "1.156920, 1.328120, 1.497310", \
-                        "1.555050, 1.726260, 1.895450");
+                    values("1.102730, 1.272420, 1.444270", \
+                        "1.156510, 1.323830, 1.500300", \
+                        "1.555510, 1.722830, 1.894300");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("1.090450, 1.277100, 1.508730", \
-                        "1.139470, 1.324770, 1.555730", \
-                        "1.537600, 1.724240, 1.954530");
+                    values("1.090770, 1.277710, 1.509530", \
+                        "1.139060, 1.325750, 1.557570", \
+                        "1.538060, 1.724750, 1.955570");
                 }
                 timing_type : "setup_falling";
             }
@@ -237,17 +237,17 @@ library ("deflux_hd__fs_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.723954, 0.452652, 0.118454", \
-                        "0.960523, 0.688282, 0.354083", \
-                        "1.254354, 0.982114, 0.648853");
+                    values("0.632742, 0.437742, 0.200742", \
+                        "0.810042, 0.617042, 0.377042", \
+                        "1.100194, 0.907194, 0.668194");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.601916, 0.361593, 0.278983", \
-                        "0.843177, 0.611304, 0.518367", \
-                        "1.134193, 0.896686, 0.784974");
+                    values("0.540769, 0.369769, 0.311368", \
+                        "0.721142, 0.556142, 0.489376", \
+                        "1.072146, 0.903146, 0.823013");
                 }
                 timing_type : "hold_falling";
             }
@@ -259,28 +259,28 @@ library ("deflux_hd__fs_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.075820, 0.075872, 0.076049, 0.076341, 0.076597, 0.076732, 0.076727", \
-                        "0.075770, 0.075822, 0.075994, 0.076287, 0.076535, 0.076669, 0.076674", \
-                        "0.075600, 0.075660, 0.075830, 0.076124, 0.076369, 0.076506, 0.076509", \
-                        "0.075343, 0.075394, 0.075564, 0.075859, 0.076108, 0.076240, 0.076246", \
-                        "0.075639, 0.075690, 0.075859, 0.076147, 0.076397, 0.076532, 0.076533", \
-                        "0.078393, 0.078446, 0.078607, 0.078890, 0.079141, 0.079277, 0.079279", \
-                        "0.095329, 0.095324, 0.095532, 0.095901, 0.095987, 0.096178, 0.096217");
+                    values("0.075541, 0.075594, 0.075779, 0.076081, 0.076294, 0.076474, 0.076444", \
+                        "0.075605, 0.075656, 0.075840, 0.076140, 0.076354, 0.076534, 0.076504", \
+                        "0.075441, 0.075492, 0.075676, 0.075975, 0.076189, 0.076370, 0.076339", \
+                        "0.075206, 0.075265, 0.075443, 0.075745, 0.075959, 0.076138, 0.076108", \
+                        "0.075519, 0.075576, 0.075760, 0.076057, 0.076273, 0.076453, 0.076423", \
+                        "0.078237, 0.078293, 0.078461, 0.078755, 0.078972, 0.079146, 0.079113", \
+                        "0.087506, 0.087558, 0.087728, 0.088020, 0.088232, 0.088410, 0.088389");
                 }
                 related_pin : "CLK_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.078313, 0.078285, 0.078329, 0.078443, 0.078557, 0.078327, 0.060546", \
-                        "0.078250, 0.078221, 0.078266, 0.078380, 0.078487, 0.078265, 0.060395", \
-                        "0.078081, 0.078056, 0.078097, 0.078214, 0.078327, 0.078109, 0.060503", \
-                        "0.077828, 0.077801, 0.077844, 0.077958, 0.078074, 0.077859, 0.060098", \
-                        "0.078205, 0.078174, 0.078204, 0.078307, 0.078415, 0.078226, 0.058404", \
-                        "0.081209, 0.081161, 0.081163, 0.081224, 0.081352, 0.081149, 0.055096", \
-                        "0.098656, 0.098429, 0.098440, 0.098591, 0.098643, 0.098558, 0.064896");
+                    values("0.078027, 0.077993, 0.078046, 0.078131, 0.078110, 0.077370, 0.060857", \
+                        "0.078080, 0.078036, 0.078103, 0.078183, 0.078163, 0.077419, 0.060957", \
+                        "0.077900, 0.077873, 0.077937, 0.078021, 0.077989, 0.077249, 0.060478", \
+                        "0.077689, 0.077663, 0.077719, 0.077796, 0.077774, 0.077027, 0.059463", \
+                        "0.078106, 0.078070, 0.078118, 0.078178, 0.078152, 0.077434, 0.057831", \
+                        "0.081091, 0.081039, 0.081055, 0.081077, 0.081088, 0.080314, 0.056617", \
+                        "0.091023, 0.090944, 0.090880, 0.090834, 0.090757, 0.090277, 0.058041");
                 }
             }
-            max_capacitance : 0.137315;
+            max_capacitance : 0.137040;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -288,47 +288,47 @@ library ("deflux_hd__fs_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.524590, 0.538090, 0.568500, 0.632920, 0.781350, 1.188740, 2.394980", \
-                        "0.531620, 0.545120, 0.575470, 0.639920, 0.788350, 1.195700, 2.402000", \
-                        "0.551690, 0.565250, 0.595560, 0.660040, 0.808450, 1.215850, 2.422090", \
-                        "0.610470, 0.623980, 0.654330, 0.718790, 0.867250, 1.274620, 2.480900", \
-                        "0.746990, 0.760510, 0.790830, 0.855300, 1.003750, 1.411220, 2.617600", \
-                        "0.950890, 0.964420, 0.994770, 1.059230, 1.207710, 1.615180, 2.821530", \
-                        "1.189260, 1.202810, 1.233170, 1.297640, 1.446060, 1.853380, 3.059630");
+                    values("0.525459, 0.538837, 0.569105, 0.633575, 0.782086, 1.189310, 2.395880", \
+                        "0.532441, 0.545829, 0.576099, 0.640566, 0.789094, 1.196340, 2.402810", \
+                        "0.552468, 0.565826, 0.596094, 0.660603, 0.809141, 1.216420, 2.422650", \
+                        "0.611290, 0.624691, 0.654878, 0.719397, 0.867914, 1.275130, 2.481680", \
+                        "0.747644, 0.761068, 0.791383, 0.855889, 1.004440, 1.411790, 2.618140", \
+                        "0.951547, 0.964946, 0.995145, 1.059690, 1.208310, 1.615610, 2.821750", \
+                        "1.189240, 1.202730, 1.233030, 1.297630, 1.446220, 1.853360, 3.059920");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.359310, 0.379050, 0.423090, 0.511090, 0.708530, 1.274690, 2.963930", \
-                        "0.366310, 0.386040, 0.430080, 0.518080, 0.715510, 1.281640, 2.970870", \
-                        "0.386390, 0.406160, 0.450200, 0.538190, 0.735630, 1.301710, 2.991190", \
-                        "0.445190, 0.464980, 0.509020, 0.597100, 0.794580, 1.360730, 3.050170", \
-                        "0.582140, 0.602090, 0.646480, 0.734630, 0.932180, 1.498340, 3.188030", \
-                        "0.787260, 0.807870, 0.853180, 0.942050, 1.139800, 1.706160, 3.395810", \
-                        "1.029080, 1.050980, 1.098290, 1.188690, 1.386770, 1.953560, 3.643200");
+                    values("0.360315, 0.380062, 0.424124, 0.512340, 0.709929, 1.276090, 2.966110", \
+                        "0.367219, 0.386894, 0.431080, 0.519229, 0.716791, 1.282960, 2.972400", \
+                        "0.387139, 0.406904, 0.451029, 0.539274, 0.736729, 1.302960, 2.992240", \
+                        "0.446104, 0.466002, 0.510076, 0.598297, 0.795860, 1.362100, 3.051330", \
+                        "0.583011, 0.603018, 0.647379, 0.735847, 0.933429, 1.499750, 3.189880", \
+                        "0.788407, 0.808988, 0.854264, 0.943365, 1.141120, 1.707390, 3.396870", \
+                        "1.030030, 1.051880, 1.099090, 1.189620, 1.387730, 1.954410, 3.644670");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.044480, 0.053420, 0.075730, 0.134430, 0.306880, 0.848120, 2.480870", \
-                        "0.044480, 0.053420, 0.075730, 0.134410, 0.306870, 0.848160, 2.480980", \
-                        "0.044480, 0.053410, 0.075740, 0.134440, 0.306900, 0.848090, 2.480850", \
-                        "0.044480, 0.053410, 0.075740, 0.134420, 0.306850, 0.848020, 2.479310", \
-                        "0.044500, 0.053440, 0.075770, 0.134490, 0.306960, 0.847590, 2.481020", \
-                        "0.044620, 0.053560, 0.075870, 0.134540, 0.306760, 0.847490, 2.480750", \
-                        "0.044800, 0.053750, 0.076030, 0.134650, 0.306650, 0.847650, 2.479600");
+                    values("0.044553, 0.053425, 0.075777, 0.134603, 0.307403, 0.848891, 2.485480", \
+                        "0.044588, 0.053379, 0.075762, 0.134558, 0.307179, 0.849225, 2.485830", \
+                        "0.044514, 0.053386, 0.075782, 0.134531, 0.307124, 0.849298, 2.483730", \
+                        "0.044518, 0.053411, 0.075776, 0.134509, 0.307402, 0.848268, 2.484360", \
+                        "0.044571, 0.053410, 0.075757, 0.134627, 0.307448, 0.848865, 2.483380", \
+                        "0.044653, 0.053553, 0.075917, 0.134611, 0.307228, 0.848862, 2.483610", \
+                        "0.044972, 0.053782, 0.076106, 0.134782, 0.307425, 0.848582, 2.481830");
                 }
                 related_pin : "CLK_N";
                 rise_transition ("del_1_7_7") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.065240, 0.079300, 0.112290, 0.190050, 0.446200, 1.274110, 3.761070", \
-                        "0.065230, 0.079320, 0.112300, 0.189950, 0.445830, 1.274260, 3.760930", \
-                        "0.065160, 0.079340, 0.112290, 0.189980, 0.445890, 1.273870, 3.761540", \
-                        "0.065350, 0.079420, 0.112360, 0.190130, 0.446160, 1.274140, 3.761610", \
-                        "0.066330, 0.080250, 0.113040, 0.190440, 0.446220, 1.273280, 3.761560", \
-                        "0.069510, 0.083520, 0.115760, 0.191720, 0.446510, 1.273310, 3.760970", \
-                        "0.076450, 0.090340, 0.121400, 0.194820, 0.447370, 1.273820, 3.760440");
+                    values("0.065848, 0.079878, 0.112677, 0.190306, 0.446705, 1.276530, 3.764740", \
+                        "0.065842, 0.079664, 0.112667, 0.190330, 0.446539, 1.276480, 3.769340", \
+                        "0.065863, 0.079686, 0.112675, 0.190694, 0.446555, 1.275550, 3.768670", \
+                        "0.065974, 0.079844, 0.112823, 0.190630, 0.446568, 1.274130, 3.768700", \
+                        "0.066879, 0.080942, 0.113430, 0.191378, 0.446618, 1.276770, 3.766110", \
+                        "0.070305, 0.084098, 0.116359, 0.192736, 0.447327, 1.275860, 3.768680", \
+                        "0.077126, 0.090771, 0.122134, 0.195520, 0.447956, 1.274640, 3.760810");
                 }
                 timing_sense : "non_unate";
                 timing_type : "falling_edge";

@@ -119,23 +119,23 @@ library ("deflux_hd__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK_N") {
-            capacitance : 0.001878;
+            capacitance : 0.001886;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.001995;
+            fall_capacitance : 0.002009;
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001761;
+            rise_capacitance : 0.001763;
             internal_power () {
                 when : "(D&Q)|(!D&!Q)";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.003298, 0.003196, 0.003290, 0.003320, 0.003398, 0.003448, 0.004672");
+                    values("0.003292, 0.003189, 0.003251, 0.003354, 0.003389, 0.003442, 0.004671");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.001860, 0.001750, 0.001665, 0.001632, 0.001574, 0.001391, -0.001957");
+                    values("0.001785, 0.001707, 0.001650, 0.001632, 0.001572, 0.001399, -0.001954");
                 }
             }
             internal_power () {
@@ -146,90 +146,90 @@ library ("deflux_hd__ss_100C_1v60") {
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.035022, 0.034917, 0.034743, 0.034537, 0.034504, 0.036099, 0.039904");
+                    values("0.035001, 0.034865, 0.034739, 0.034514, 0.034509, 0.036107, 0.039902");
                 }
             }
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.350962, 0.834300, 2.501000");
+                    values("0.351700, 0.834300, 2.501000");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("1.062660, 1.151920, 2.501000");
+                    values("1.062640, 1.150640, 2.501000");
                 }
                 timing_type : "min_pulse_width";
             }
         }
         pin ("D") {
-            capacitance : 0.001632;
+            capacitance : 0.001656;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.001640;
+            fall_capacitance : 0.001665;
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001625;
+            rise_capacitance : 0.001647;
             internal_power () {
                 when : "!CLK_N&!Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.019637, 0.019576, 0.019380, 0.019204, 0.018905, 0.019197, 0.024365");
+                    values("0.019682, 0.019576, 0.019392, 0.019210, 0.018995, 0.019184, 0.024365");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.017566, 0.017443, 0.017279, 0.016969, 0.016466, 0.016246, 0.014888");
+                    values("0.017505, 0.017444, 0.017227, 0.016911, 0.016481, 0.016244, 0.014888");
                 }
             }
             internal_power () {
                 when : "!CLK_N&Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.026864, 0.026765, 0.026602, 0.026396, 0.026105, 0.026395, 0.029779");
+                    values("0.026906, 0.026759, 0.026606, 0.026396, 0.026303, 0.026399, 0.029875");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.014145, 0.014114, 0.013976, 0.013687, 0.013507, 0.013463, 0.018896");
+                    values("0.014155, 0.014123, 0.013913, 0.013735, 0.013558, 0.013463, 0.018895");
                 }
             }
             internal_power () {
                 when : "CLK_N&!Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.016677, 0.016621, 0.016431, 0.016169, 0.016050, 0.016163, 0.014704");
+                    values("0.016676, 0.016612, 0.016441, 0.016154, 0.016035, 0.016158, 0.014702");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.056459, 0.056345, 0.056205, 0.055953, 0.055439, 0.055150, 0.054505");
+                    values("0.056470, 0.056348, 0.056160, 0.055893, 0.055413, 0.055150, 0.054505");
                 }
             }
             internal_power () {
                 when : "CLK_N&Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.065486, 0.065366, 0.065284, 0.065034, 0.064836, 0.065107, 0.069273");
+                    values("0.065523, 0.065360, 0.065265, 0.065059, 0.064799, 0.065107, 0.069272");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
-                    values("0.011638, 0.011477, 0.011470, 0.011259, 0.011039, 0.010993, 0.009437");
+                    values("0.011582, 0.011535, 0.011478, 0.011236, 0.011056, 0.010994, 0.009437");
                 }
             }
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("1.583920, 1.819580, 2.210330", \
-                        "1.526180, 1.762510, 2.152590", \
-                        "1.808840, 2.046510, 2.437260");
+                    values("1.584080, 1.823190, 2.216100", \
+                        "1.526090, 1.761710, 2.155820", \
+                        "1.809090, 2.047630, 2.441740");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("1.485900, 1.667180, 1.861210", \
-                        "1.418090, 1.598690, 1.789370", \
-                        "1.698730, 1.878660, 2.074710");
+                    values("1.486610, 1.666880, 1.858880", \
+                        "1.417980, 1.597780, 1.792970", \
+                        "1.698980, 1.879780, 2.072970");
                 }
                 timing_type : "setup_falling";
             }
@@ -237,17 +237,17 @@ library ("deflux_hd__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.902319, 0.572814, -0.051640", \
-                        "1.214926, 0.883544, 0.195433", \
-                        "1.754708, 1.423325, 0.735220");
+                    values("0.759742, 0.524742, 0.032742", \
+                        "0.992042, 0.756042, 0.264042", \
+                        "1.459194, 1.222194, 0.730194");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.723016, 0.494897, 0.420735", \
-                        "1.037500, 0.812199, 0.730526", \
-                        "1.576348, 1.348230, 1.251538");
+                    values("0.627769, 0.464769, 0.413882", \
+                        "0.859142, 0.699142, 0.641828", \
+                        "1.389146, 1.226146, 1.157422");
                 }
                 timing_type : "hold_falling";
             }
@@ -259,28 +259,28 @@ library ("deflux_hd__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.071802, 0.071870, 0.072050, 0.072338, 0.072543, 0.072646, 0.072634", \
-                        "0.071745, 0.071813, 0.071988, 0.072277, 0.072487, 0.072589, 0.072577", \
-                        "0.071570, 0.071637, 0.071817, 0.072105, 0.072311, 0.072413, 0.072402", \
-                        "0.071279, 0.071345, 0.071524, 0.071815, 0.072020, 0.072122, 0.072112", \
-                        "0.071008, 0.071078, 0.071254, 0.071541, 0.071750, 0.071849, 0.071842", \
-                        "0.071998, 0.072062, 0.072236, 0.072521, 0.072732, 0.072836, 0.072828", \
-                        "0.083374, 0.083347, 0.083461, 0.083975, 0.084060, 0.084253, 0.084394");
+                    values("0.071602, 0.071675, 0.071866, 0.072175, 0.072353, 0.072489, 0.072450", \
+                        "0.071670, 0.071749, 0.071932, 0.072240, 0.072418, 0.072555, 0.072514", \
+                        "0.071482, 0.071554, 0.071745, 0.072054, 0.072232, 0.072368, 0.072329", \
+                        "0.071242, 0.071307, 0.071496, 0.071804, 0.071983, 0.072119, 0.072080", \
+                        "0.070958, 0.071030, 0.071221, 0.071528, 0.071709, 0.071844, 0.071802", \
+                        "0.071978, 0.072034, 0.072219, 0.072522, 0.072717, 0.072854, 0.072812", \
+                        "0.076166, 0.076252, 0.076432, 0.076722, 0.076898, 0.077016, 0.076991");
                 }
                 related_pin : "CLK_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.075326, 0.075342, 0.075447, 0.075635, 0.075795, 0.075706, -0.024648", \
-                        "0.075266, 0.075279, 0.075390, 0.075576, 0.075736, 0.075642, -0.026338", \
-                        "0.075091, 0.075109, 0.075213, 0.075398, 0.075563, 0.075469, -0.026348", \
-                        "0.074804, 0.074817, 0.074924, 0.075111, 0.075272, 0.075177, -0.027871", \
-                        "0.074567, 0.074579, 0.074686, 0.074865, 0.075029, 0.074948, -0.041377", \
-                        "0.075788, 0.075794, 0.075886, 0.076040, 0.076198, 0.076140, -0.071216", \
-                        "0.087607, 0.087649, 0.087609, 0.087752, 0.088091, 0.087993, -0.158535");
+                    values("0.075060, 0.075088, 0.075215, 0.075363, 0.075386, 0.074821, -0.025220", \
+                        "0.075123, 0.075154, 0.075280, 0.075427, 0.075447, 0.074900, -0.025675", \
+                        "0.074947, 0.074976, 0.075096, 0.075248, 0.075281, 0.074717, -0.027302", \
+                        "0.074693, 0.074719, 0.074847, 0.074993, 0.075021, 0.074462, -0.031844", \
+                        "0.074465, 0.074487, 0.074605, 0.074748, 0.074769, 0.074219, -0.045009", \
+                        "0.075701, 0.075715, 0.075829, 0.075938, 0.075944, 0.075396, -0.078634", \
+                        "0.080606, 0.080580, 0.080660, 0.080728, 0.080758, 0.080254, -0.175259");
                 }
             }
-            max_capacitance : 0.097569;
+            max_capacitance : 0.097306;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -288,47 +288,47 @@ library ("deflux_hd__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.654090, 0.670560, 0.706510, 0.779910, 0.940010, 1.360260, 2.597310", \
-                        "0.662400, 0.678860, 0.714810, 0.788240, 0.948340, 1.368590, 2.605600", \
-                        "0.686010, 0.702490, 0.738420, 0.811850, 0.971930, 1.392230, 2.629190", \
-                        "0.755210, 0.771720, 0.807630, 0.881020, 1.041160, 1.461460, 2.698400", \
-                        "0.949150, 0.965660, 1.001610, 1.074960, 1.235050, 1.655370, 2.892340", \
-                        "1.355650, 1.372140, 1.408120, 1.481510, 1.641470, 2.061800, 3.298730", \
-                        "2.108340, 2.124840, 2.160770, 2.234210, 2.394330, 2.814330, 4.051430");
+                    values("0.655770, 0.672367, 0.708527, 0.782237, 0.942952, 1.363060, 2.600200", \
+                        "0.663987, 0.680615, 0.716730, 0.790442, 0.951146, 1.371410, 2.608260", \
+                        "0.687161, 0.703740, 0.739878, 0.813614, 0.974329, 1.394530, 2.631520", \
+                        "0.756772, 0.773295, 0.809468, 0.883296, 1.043870, 1.463960, 2.701170", \
+                        "0.950294, 0.966873, 1.003030, 1.076740, 1.237460, 1.657750, 2.894580", \
+                        "1.356990, 1.373550, 1.409700, 1.483440, 1.643680, 2.064110, 3.301090", \
+                        "2.109650, 2.126340, 2.162570, 2.236230, 2.396870, 2.816850, 4.053740");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.428020, 0.451590, 0.507140, 0.626900, 0.913910, 1.738240, 4.200870", \
-                        "0.436320, 0.459830, 0.515420, 0.635170, 0.922170, 1.746430, 4.209300", \
-                        "0.459910, 0.483450, 0.539020, 0.658770, 0.945820, 1.770100, 4.232880", \
-                        "0.529230, 0.552720, 0.608330, 0.728090, 1.015110, 1.839470, 4.302220", \
-                        "0.723470, 0.747080, 0.802740, 0.922570, 1.209680, 2.034060, 4.497010", \
-                        "1.131900, 1.156040, 1.212510, 1.332910, 1.620220, 2.444810, 4.907830", \
-                        "1.890990, 1.916630, 1.975570, 2.098050, 2.386230, 3.211020, 5.674050");
+                    values("0.429281, 0.452857, 0.508479, 0.628567, 0.915655, 1.740010, 4.203540", \
+                        "0.437443, 0.461047, 0.516651, 0.636719, 0.923895, 1.748320, 4.211410", \
+                        "0.460790, 0.484373, 0.539959, 0.660052, 0.947259, 1.771610, 4.235300", \
+                        "0.530270, 0.553836, 0.609532, 0.729608, 1.016780, 1.841180, 4.304470", \
+                        "0.724278, 0.747888, 0.803581, 0.923721, 1.210880, 2.035370, 4.499110", \
+                        "1.132700, 1.156840, 1.213330, 1.334070, 1.621420, 2.446240, 4.909020", \
+                        "1.891680, 1.917300, 1.976260, 2.098950, 2.387050, 3.211990, 5.675490");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.056020, 0.065680, 0.089520, 0.150610, 0.325270, 0.872830, 2.546650", \
-                        "0.056000, 0.065670, 0.089490, 0.150670, 0.325070, 0.872710, 2.546680", \
-                        "0.055940, 0.065670, 0.089500, 0.150660, 0.325210, 0.872810, 2.546660", \
-                        "0.055970, 0.065670, 0.089510, 0.150770, 0.325010, 0.872580, 2.546940", \
-                        "0.055970, 0.065660, 0.089510, 0.150640, 0.325410, 0.872930, 2.546530", \
-                        "0.056060, 0.065750, 0.089630, 0.150660, 0.324990, 0.872380, 2.546640", \
-                        "0.056260, 0.065950, 0.089790, 0.150920, 0.325220, 0.872450, 2.546400");
+                    values("0.056733, 0.066386, 0.090165, 0.151170, 0.326403, 0.874615, 2.550410", \
+                        "0.056723, 0.066473, 0.090141, 0.151209, 0.326368, 0.874148, 2.550240", \
+                        "0.056723, 0.066408, 0.090125, 0.151183, 0.326360, 0.873318, 2.549550", \
+                        "0.056747, 0.066379, 0.090120, 0.151294, 0.326415, 0.874283, 2.551260", \
+                        "0.056652, 0.066375, 0.090165, 0.151220, 0.326392, 0.874154, 2.550610", \
+                        "0.056912, 0.066505, 0.090227, 0.151209, 0.325847, 0.874139, 2.550110", \
+                        "0.057092, 0.066884, 0.090511, 0.151540, 0.325919, 0.873612, 2.549200");
                 }
                 related_pin : "CLK_N";
                 rise_transition ("del_1_7_7") {
                     index_1("0.010000, 0.028173, 0.079370, 0.223607, 0.629961, 1.774770, 5.000000");
                     index_2("0.000500, 0.001487, 0.004424, 0.013160, 0.039147, 0.116447, 0.346384");
-                    values("0.071790, 0.091230, 0.139050, 0.256160, 0.622660, 1.782700, 5.262090", \
-                        "0.071780, 0.091130, 0.139070, 0.256140, 0.622690, 1.781990, 5.261780", \
-                        "0.071830, 0.091120, 0.139050, 0.256120, 0.623020, 1.782430, 5.261560", \
-                        "0.071800, 0.091300, 0.139060, 0.256140, 0.622870, 1.782980, 5.261530", \
-                        "0.072060, 0.091360, 0.139270, 0.256300, 0.623020, 1.782630, 5.262050", \
-                        "0.074490, 0.093970, 0.141370, 0.257410, 0.623140, 1.782570, 5.261810", \
-                        "0.081480, 0.100880, 0.147410, 0.261010, 0.624260, 1.781860, 5.262740");
+                    values("0.072301, 0.091457, 0.139593, 0.256619, 0.623647, 1.785850, 5.281960", \
+                        "0.072196, 0.091447, 0.139638, 0.256921, 0.623508, 1.786330, 5.280480", \
+                        "0.072179, 0.091444, 0.139601, 0.256901, 0.624154, 1.786320, 5.283830", \
+                        "0.072389, 0.091481, 0.139824, 0.256734, 0.623830, 1.786050, 5.281200", \
+                        "0.072449, 0.091941, 0.140065, 0.257145, 0.623679, 1.785450, 5.289360", \
+                        "0.075316, 0.094236, 0.142187, 0.258110, 0.623652, 1.787770, 5.276250", \
+                        "0.082184, 0.101349, 0.148326, 0.262033, 0.625617, 1.783830, 5.281060");
                 }
                 timing_sense : "non_unate";
                 timing_type : "falling_edge";

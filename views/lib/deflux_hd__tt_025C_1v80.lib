@@ -122,20 +122,20 @@ library ("deflux_hd__tt_025C_1v80") {
             capacitance : 0.001819;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.001831;
+            fall_capacitance : 0.001820;
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001808;
+            rise_capacitance : 0.001818;
             internal_power () {
                 when : "(D&Q)|(!D&!Q)";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.004034, 0.004114, 0.004241, 0.004264, 0.004285, 0.004336, 0.004346");
+                    values("0.004151, 0.004186, 0.004238, 0.004238, 0.004286, 0.004335, 0.004346");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("-0.000982, -0.000986, -0.001048, -0.001090, -0.001107, -0.001108, -0.001137");
+                    values("-0.000972, -0.001014, -0.001073, -0.001105, -0.001114, -0.001138, -0.001124");
                 }
             }
             internal_power () {
@@ -146,90 +146,90 @@ library ("deflux_hd__tt_025C_1v80") {
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.043269, 0.043096, 0.042847, 0.042646, 0.042546, 0.043217, 0.046100");
+                    values("0.043278, 0.043014, 0.042824, 0.042641, 0.042531, 0.043134, 0.046103");
                 }
             }
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.226521, 0.834300, 2.501000");
+                    values("0.226700, 0.834300, 2.501000");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.010000, 0.500000, 1.500000");
-                    values("0.585353, 0.834300, 2.501000");
+                    values("0.584696, 0.834300, 2.501000");
                 }
                 timing_type : "min_pulse_width";
             }
         }
         pin ("D") {
-            capacitance : 0.001706;
+            capacitance : 0.001711;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.001712;
+            fall_capacitance : 0.001714;
             max_transition : 1.500000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001699;
+            rise_capacitance : 0.001708;
             internal_power () {
                 when : "!CLK_N&!Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.025324, 0.025256, 0.025025, 0.024851, 0.024732, 0.024922, 0.025417");
+                    values("0.025386, 0.025216, 0.025066, 0.024842, 0.024747, 0.024902, 0.025409");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.022080, 0.022127, 0.021861, 0.021509, 0.021141, 0.021057, 0.021282");
+                    values("0.022088, 0.022187, 0.021942, 0.021509, 0.021146, 0.021057, 0.021282");
                 }
             }
             internal_power () {
                 when : "!CLK_N&Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.033564, 0.033420, 0.033209, 0.032979, 0.032923, 0.033258, 0.033896");
+                    values("0.033534, 0.033411, 0.033234, 0.032987, 0.032928, 0.033175, 0.033887");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.018158, 0.017972, 0.017957, 0.017665, 0.017483, 0.017688, 0.017969");
+                    values("0.018102, 0.017987, 0.017886, 0.017655, 0.017585, 0.017808, 0.017983");
                 }
             }
             internal_power () {
                 when : "CLK_N&!Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.021320, 0.021034, 0.020950, 0.020718, 0.020652, 0.020840, 0.021326");
+                    values("0.021262, 0.021107, 0.020943, 0.020748, 0.020615, 0.020822, 0.021326");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.070100, 0.069937, 0.069681, 0.069422, 0.069045, 0.068914, 0.069177");
+                    values("0.070006, 0.069947, 0.069723, 0.069417, 0.069069, 0.068947, 0.069177");
                 }
             }
             internal_power () {
                 when : "CLK_N&Q";
                 fall_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.081438, 0.081414, 0.081134, 0.081012, 0.080950, 0.081113, 0.081676");
+                    values("0.081532, 0.081472, 0.081134, 0.081047, 0.080885, 0.081015, 0.081676");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
-                    values("0.014690, 0.014502, 0.014518, 0.014281, 0.014128, 0.014247, 0.014590");
+                    values("0.014632, 0.014698, 0.014435, 0.014240, 0.014052, 0.014186, 0.014590");
                 }
             }
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.874268, 1.078370, 1.367070", \
-                        "0.872253, 1.075680, 1.366390", \
-                        "1.169010, 1.371090, 1.662480");
+                    values("0.874734, 1.078100, 1.369050", \
+                        "0.871796, 1.075880, 1.368820", \
+                        "1.168800, 1.374880, 1.665820");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.839355, 0.948120, 1.006530", \
-                        "0.831299, 0.940735, 0.999146", \
-                        "1.134770, 1.244870, 1.301940");
+                    values("0.839536, 0.948164, 1.006800", \
+                        "0.831536, 0.940414, 0.999049", \
+                        "1.134540, 1.244410, 1.303050");
                 }
                 timing_type : "setup_falling";
             }
@@ -237,17 +237,17 @@ library ("deflux_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.578446, 0.265840, -0.100526", \
-                        "0.866646, 0.554039, 0.052741", \
-                        "1.318190, 1.004644, 0.504285");
+                    values("0.527742, 0.304742, -0.049258", \
+                        "0.743042, 0.520042, 0.161042", \
+                        "1.145194, 0.922194, 0.563194");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.508039, 0.366287, 0.432939", \
-                        "0.797177, 0.656363, 0.715506", \
-                        "1.244967, 1.096643, 1.111663");
+                    values("0.473769, 0.372769, 0.421352", \
+                        "0.688142, 0.587142, 0.628806", \
+                        "1.151146, 1.045146, 1.055621");
                 }
                 timing_type : "hold_falling";
             }
@@ -259,28 +259,28 @@ library ("deflux_hd__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001310, 0.003435, 0.009002, 0.023592, 0.061833, 0.162058");
-                    values("0.091383, 0.091443, 0.091605, 0.091889, 0.092167, 0.092378, 0.092433", \
-                        "0.091273, 0.091332, 0.091488, 0.091783, 0.092061, 0.092260, 0.092311", \
-                        "0.091058, 0.091113, 0.091269, 0.091563, 0.091842, 0.092041, 0.092097", \
-                        "0.090773, 0.090832, 0.090985, 0.091280, 0.091560, 0.091758, 0.091814", \
-                        "0.090505, 0.090560, 0.090717, 0.091011, 0.091288, 0.091487, 0.091545", \
-                        "0.090985, 0.091041, 0.091195, 0.091485, 0.091761, 0.091959, 0.092014", \
-                        "0.093279, 0.093336, 0.093487, 0.093771, 0.094043, 0.094242, 0.094298");
+                    values("0.091209, 0.091272, 0.091442, 0.091760, 0.092023, 0.092211, 0.092283", \
+                        "0.091139, 0.091199, 0.091371, 0.091685, 0.091948, 0.092133, 0.092206", \
+                        "0.090921, 0.090980, 0.091147, 0.091471, 0.091729, 0.091915, 0.091988", \
+                        "0.090671, 0.090732, 0.090904, 0.091217, 0.091479, 0.091664, 0.091739", \
+                        "0.090401, 0.090465, 0.090633, 0.090952, 0.091215, 0.091398, 0.091473", \
+                        "0.090906, 0.090971, 0.091137, 0.091448, 0.091709, 0.091891, 0.091964", \
+                        "0.093177, 0.093245, 0.093415, 0.093723, 0.093979, 0.094159, 0.094232");
                 }
                 related_pin : "CLK_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001310, 0.003435, 0.009002, 0.023592, 0.061833, 0.162058");
-                    values("0.092747, 0.092755, 0.092847, 0.093045, 0.093305, 0.093343, 0.091726", \
-                        "0.092629, 0.092636, 0.092734, 0.092924, 0.093188, 0.093228, 0.091834", \
-                        "0.092409, 0.092420, 0.092522, 0.092706, 0.092970, 0.093006, 0.091623", \
-                        "0.092126, 0.092137, 0.092237, 0.092423, 0.092689, 0.092722, 0.090982", \
-                        "0.091865, 0.091876, 0.091980, 0.092162, 0.092425, 0.092471, 0.090575", \
-                        "0.092429, 0.092436, 0.092531, 0.092697, 0.092951, 0.093007, 0.090855", \
-                        "0.094979, 0.094978, 0.095052, 0.095188, 0.095429, 0.095465, 0.092366");
+                    values("0.092586, 0.092606, 0.092721, 0.092854, 0.093051, 0.092784, 0.091551", \
+                        "0.092498, 0.092529, 0.092639, 0.092773, 0.092974, 0.092707, 0.091238", \
+                        "0.092286, 0.092314, 0.092423, 0.092563, 0.092753, 0.092503, 0.091220", \
+                        "0.092033, 0.092062, 0.092173, 0.092314, 0.092506, 0.092242, 0.090724", \
+                        "0.091798, 0.091814, 0.091923, 0.092059, 0.092251, 0.092010, 0.090562", \
+                        "0.092355, 0.092378, 0.092472, 0.092601, 0.092784, 0.092533, 0.090705", \
+                        "0.094905, 0.094901, 0.094972, 0.095058, 0.095264, 0.094986, 0.092264");
                 }
             }
-            max_capacitance : 0.131910;
+            max_capacitance : 0.131764;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -288,47 +288,47 @@ library ("deflux_hd__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001310, 0.003435, 0.009002, 0.023592, 0.061833, 0.162058");
-                    values("0.422840, 0.432290, 0.451390, 0.487350, 0.556050, 0.703270, 1.068960", \
-                        "0.428180, 0.437620, 0.456710, 0.492740, 0.561390, 0.708600, 1.074300", \
-                        "0.440900, 0.450350, 0.469440, 0.505410, 0.574120, 0.721320, 1.086990", \
-                        "0.471700, 0.481160, 0.500230, 0.536200, 0.604930, 0.752120, 1.117810", \
-                        "0.544820, 0.554250, 0.573380, 0.609340, 0.678020, 0.825260, 1.190930", \
-                        "0.690560, 0.700010, 0.719130, 0.755090, 0.823780, 0.971000, 1.336730", \
-                        "0.933620, 0.943070, 0.962160, 0.998170, 1.066870, 1.214080, 1.579680");
+                    values("0.423383, 0.432786, 0.451831, 0.487893, 0.556751, 0.704094, 1.069640", \
+                        "0.428733, 0.438177, 0.457188, 0.493232, 0.562111, 0.709445, 1.075050", \
+                        "0.441406, 0.450846, 0.469840, 0.505907, 0.574781, 0.722122, 1.087760", \
+                        "0.472141, 0.481574, 0.500586, 0.536656, 0.605494, 0.752849, 1.118490", \
+                        "0.545229, 0.554680, 0.573695, 0.609735, 0.678621, 0.825996, 1.191650", \
+                        "0.691092, 0.700521, 0.719533, 0.755579, 0.824450, 0.971833, 1.337480", \
+                        "0.934043, 0.943504, 0.962546, 0.998520, 1.067460, 1.214810, 1.580380");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001310, 0.003435, 0.009002, 0.023592, 0.061833, 0.162058");
-                    values("0.277550, 0.290370, 0.318540, 0.376250, 0.497270, 0.797380, 1.581970", \
-                        "0.282880, 0.295710, 0.323890, 0.381590, 0.502630, 0.802710, 1.587350", \
-                        "0.295600, 0.308440, 0.336600, 0.394300, 0.515350, 0.815430, 1.600070", \
-                        "0.326410, 0.339240, 0.367430, 0.425120, 0.546160, 0.846240, 1.630890", \
-                        "0.399570, 0.412420, 0.440620, 0.498320, 0.619380, 0.919490, 1.704250", \
-                        "0.545690, 0.558640, 0.587040, 0.644880, 0.765980, 1.066120, 1.850940", \
-                        "0.790060, 0.803370, 0.832240, 0.890560, 1.011900, 1.312320, 2.097170");
+                    values("0.278190, 0.291035, 0.319263, 0.377009, 0.498108, 0.798182, 1.583060", \
+                        "0.283500, 0.296346, 0.324521, 0.382356, 0.503413, 0.803485, 1.588310", \
+                        "0.296189, 0.309036, 0.337199, 0.395018, 0.516081, 0.816170, 1.600910", \
+                        "0.326907, 0.339773, 0.367939, 0.425776, 0.546835, 0.846904, 1.631710", \
+                        "0.400217, 0.413059, 0.441190, 0.499050, 0.620106, 0.920215, 1.705140", \
+                        "0.546306, 0.559247, 0.587641, 0.645655, 0.766775, 1.066890, 1.851890", \
+                        "0.790593, 0.803894, 0.832697, 0.891066, 1.012440, 1.312780, 2.097750");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001310, 0.003435, 0.009002, 0.023592, 0.061833, 0.162058");
-                    values("0.037660, 0.043260, 0.055500, 0.083020, 0.149150, 0.324830, 0.809740", \
-                        "0.037650, 0.043250, 0.055500, 0.083040, 0.149150, 0.324790, 0.809920", \
-                        "0.037650, 0.043260, 0.055490, 0.083010, 0.149160, 0.324790, 0.809770", \
-                        "0.037640, 0.043250, 0.055500, 0.083030, 0.149150, 0.324790, 0.809310", \
-                        "0.037650, 0.043230, 0.055500, 0.083020, 0.149170, 0.324910, 0.809600", \
-                        "0.037680, 0.043260, 0.055530, 0.083040, 0.149180, 0.324900, 0.809910", \
-                        "0.037730, 0.043320, 0.055570, 0.083130, 0.149200, 0.324880, 0.809770");
+                    values("0.037701, 0.043259, 0.055524, 0.083209, 0.149674, 0.325669, 0.811185", \
+                        "0.037696, 0.043240, 0.055559, 0.083224, 0.149662, 0.325675, 0.810704", \
+                        "0.037696, 0.043240, 0.055533, 0.083223, 0.149661, 0.325694, 0.810492", \
+                        "0.037693, 0.043239, 0.055553, 0.083161, 0.149660, 0.325265, 0.811051", \
+                        "0.037682, 0.043222, 0.055532, 0.083241, 0.149762, 0.325579, 0.810883", \
+                        "0.037689, 0.043249, 0.055553, 0.083187, 0.149688, 0.325575, 0.810977", \
+                        "0.037781, 0.043319, 0.055624, 0.083199, 0.149730, 0.325101, 0.811227");
                 }
                 related_pin : "CLK_N";
                 rise_transition ("del_1_7_7") {
                     index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
                     index_2("0.000500, 0.001310, 0.003435, 0.009002, 0.023592, 0.061833, 0.162058");
-                    values("0.045820, 0.057120, 0.083030, 0.139720, 0.290210, 0.711400, 1.837940", \
-                        "0.045860, 0.057120, 0.082980, 0.139720, 0.290150, 0.711440, 1.839000", \
-                        "0.045840, 0.057150, 0.083020, 0.139700, 0.290110, 0.711440, 1.838870", \
-                        "0.045820, 0.057120, 0.082990, 0.139720, 0.290130, 0.711480, 1.838980", \
-                        "0.045890, 0.057150, 0.083060, 0.139720, 0.290210, 0.711520, 1.839210", \
-                        "0.046500, 0.057770, 0.083640, 0.140190, 0.290130, 0.711380, 1.837730", \
-                        "0.048430, 0.059690, 0.085360, 0.141380, 0.290880, 0.711260, 1.838760");
+                    values("0.046272, 0.057434, 0.083436, 0.140044, 0.290422, 0.711509, 1.839590", \
+                        "0.046210, 0.057426, 0.083435, 0.139982, 0.290449, 0.711550, 1.841150", \
+                        "0.046268, 0.057422, 0.083435, 0.139856, 0.290562, 0.711917, 1.839340", \
+                        "0.046179, 0.057335, 0.083443, 0.139833, 0.290449, 0.711566, 1.841100", \
+                        "0.046263, 0.057481, 0.083476, 0.139976, 0.290409, 0.712009, 1.839990", \
+                        "0.046705, 0.058067, 0.083985, 0.140404, 0.290538, 0.711545, 1.840270", \
+                        "0.048803, 0.059931, 0.085736, 0.141639, 0.291272, 0.712477, 1.839700");
                 }
                 timing_sense : "non_unate";
                 timing_type : "falling_edge";

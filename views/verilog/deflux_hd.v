@@ -19,9 +19,9 @@ module deflux_hd__cgdfxtn_1 (
         Q <= D;
 
     specify
-        (negedge CLK_N => (Q +: D)) = (0.425, 0.536);
-        $setuphold(negedge CLK_N, posedge D, 0.941, 0.656);
-        $setuphold(negedge CLK_N, negedge D, 1.076, 0.554);
+        (negedge CLK_N => (Q +: D)) = (0.426, 0.537);
+        $setuphold(negedge CLK_N, posedge D, 0.940, 0.587);
+        $setuphold(negedge CLK_N, negedge D, 1.076, 0.520);
         $width(posedge CLK_N, 0.834);
         $width(negedge CLK_N, 0.834);
     endspecify
