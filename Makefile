@@ -50,7 +50,7 @@ CHAR_DECKS := delay setup hold width pins leakage
 SIGMA_CORNER := $(shell sed -n 's/^set sigma_corner \([A-Za-z0-9_]*\).*/\1/p' char/char.tcl)
 SAMPLES := $(shell seq 1 $(shell sed -n 's/^set samples \([0-9]*\).*/\1/p' char/char.tcl))
 GUARDED := deflux_hd__cgdfxtn_1
-CHAR_SOURCES := char/char.tcl char/liberty.tcl char/models.tcl char/read_liberty.tcl study/runs.tcl \
+CHAR_SOURCES := char/char.tcl char/liberty.tcl common/models.tcl common/read_liberty.tcl common/runs.tcl \
 	$(wildcard char/decks/*.sp)
 
 corner_figures = $(foreach cell,$(2),$(foreach deck,$(CHAR_DECKS),build/char/$(1)/$(cell)/$(deck)/figures.txt))
@@ -73,7 +73,7 @@ build/lib/deflux_hd__%.lib: $$(call corner_figures,$$*,$(CELLS)) $(foreach cell,
 
 verilog: build/verilog/deflux_hd.v
 
-build/verilog/deflux_hd.v: build/lib/deflux_hd__tt_025C_1v80.lib char/verilog.tcl char/read_liberty.tcl
+build/verilog/deflux_hd.v: build/lib/deflux_hd__tt_025C_1v80.lib char/verilog.tcl common/read_liberty.tcl
 	tclsh char/verilog.tcl $< $@
 
 # THE KIT'S FLOP
@@ -119,21 +119,25 @@ study: extract
 	tclsh study/sizing/sizing.tcl
 	tclsh study/compare/compare.tcl
 
+TIMED = /usr/bin/time -f "$(1): %e s wall, %U s user, %S s system"
+
 unit:
-	tclsh tests/run.tcl
+	$(call TIMED,unit tests) tclsh tests/run.tcl
 
 signoff: all kit
-	/usr/bin/time -f "signoff run: %e s wall, %U s user, %S s system" signoff run $(CONFIG)
-	/usr/bin/time -f "signoff run: %e s wall, %U s user, %S s system" signoff run $(KIT_CONFIG)
+	$(call TIMED,signoff run) signoff run $(CONFIG)
+	$(call TIMED,signoff run) signoff run $(KIT_CONFIG)
 
 # The build runs its decks in parallel. The block follows the
 # characterisation, so that OpenROAD's threads and the ngspice jobs do not
 # share the cores. The studies gate nothing and stay out of the test. Unit
-# tests and sign-off both run, and either failing fails the target.
+# tests and sign-off both run, and either failing fails the target. Each
+# step prints its time for the budget.
 test:
-	$(MAKE) --no-print-directory -j$(JOBS) $(CELL_TARGETS)
-	$(MAKE) --no-print-directory block
+	$(call TIMED,cell builds) $(MAKE) --no-print-directory -j$(JOBS) netlist layout extract build/extracted/$(KIT_CELL).spice
+	$(call TIMED,characterisation) $(MAKE) --no-print-directory -j$(JOBS) liberty verilog kit
 	tclsh char/cost.tcl build/char
+	$(MAKE) --no-print-directory block
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root study runs.tcl]
-source [file join $root char models.tcl]
+source [file join $root common runs.tcl]
+source [file join $root common models.tcl]
 
 namespace eval block {
     variable design deflux_bank

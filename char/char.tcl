@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root study runs.tcl]
-source [file join $root char models.tcl]
-source [file join $root char read_liberty.tcl]
+source [file join $root common runs.tcl]
+source [file join $root common models.tcl]
+source [file join $root common read_liberty.tcl]
 source [file join $root char liberty.tcl]
 set decks [file join $root char decks]
 set char_out [expr {[info exists env(CHAR_OUT)] ? $env(CHAR_OUT) : [file join $root build char]}]
@@ -46,7 +46,7 @@ set hold_floor -2000.0
 set neighbour_step 32.0         ;# ps, first step from a neighbour's result
 set seed_step 2.0               ;# ps, from a seed that three neighbours predict
 set pair_step 8.0               ;# ps, from a seed that the first table of a pair predicts
-set sigma_step 8.0              ;# ps, from the nominal hold
+set sigma_step 16.0             ;# ps, from the nominal hold
 set probe_limit 40
 set interpolate 1
 set first_step 64.0             ;# ps, from a seed of zero where no neighbour has a result

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root study runs.tcl]
+source [file join $root common runs.tcl]
 
 # CPU seconds of every deck under CHAR/CORNER/CELL/DECK/cpu.txt, as a table
 # of cell by corner with the mismatch samples apart.

@@ -3,8 +3,8 @@
 # delays and checks taken from its tables.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root study runs.tcl]
-source [file join $root char read_liberty.tcl]
+source [file join $root common runs.tcl]
+source [file join $root common read_liberty.tcl]
 
 # Table entries that the specify block quotes: the middle of the delay grid
 # and of the constraint grid.

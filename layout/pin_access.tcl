@@ -2,8 +2,8 @@
 
 namespace eval pin_access {
     variable here [file dirname [file normalize [info script]]]
-    source [file join $here .. char models.tcl]
-    source [file join $here .. study runs.tcl]
+    source [file join $here .. common models.tcl]
+    source [file join $here .. common runs.tcl]
 
     # Lengths are whole nanometres from here on.
 

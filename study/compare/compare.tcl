@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
-source [file join $root study runs.tcl]
+source [file join $root common runs.tcl]
 source [file join $root study variants.tcl]
 set benches [file join $root study compare]
 set out [file normalize build/study/compare]
@@ -64,7 +64,7 @@ proc short {cell} {
 }
 
 # MODELS AND NETLISTS
-source [file join $root char models.tcl]
+source [file join $root common models.tcl]
 
 # WAVEFORMS
 proc ns {value} {
@@ -285,7 +285,7 @@ proc verdict {value limit} {
 }
 
 # LIBERTY
-source [file join $root char read_liberty.tcl]
+source [file join $root common read_liberty.tcl]
 
 # REPORT HELPERS
 proc ratio {value reference} {

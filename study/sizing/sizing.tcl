@@ -3,9 +3,9 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
-source [file join $root study runs.tcl]
+source [file join $root common runs.tcl]
 source [file join $root study variants.tcl]
-source [file join $root char models.tcl]
+source [file join $root common models.tcl]
 set cell deflux_hd__cgdfxtn_1
 set extracted [file normalize build/extracted/$cell.spice]
 set out [file normalize build/study]
