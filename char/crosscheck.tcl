@@ -198,8 +198,9 @@ proc deck_inputs {corner cell netlist folder} {
 
 # SEARCH BY A WHOLE BRACKET
 # The point searched again from its floor by plain bisection, with no seed
-# and no interpolation, as the seeded search's second method.
-proc whole_bracket {corner cell deck index netlist folder} {
+# and no interpolation, as the seeded search's second method. Other
+# simulator options may replace the deck's own.
+proc whole_bracket {corner cell deck index netlist folder {options ""}} {
     set where "$cell $corner $deck point $index, whole bracket"
     set common [deck_inputs $corner $cell $netlist $folder]
     lassign [deck_point $corner $cell $deck $netlist $index] fields point
@@ -210,7 +211,15 @@ proc whole_bracket {corner cell deck index netlist folder} {
     dict set fields @INTERPOLATE@ 0
     dict set fields @COUNT@ 1
     set name [file tail $folder]
-    write_deck $folder $name [file join $::decks constraint.sp] [concat $common $fields] [list $point]
+    set template [file join $::decks constraint.sp]
+    if {$options ne ""} {
+        set template $folder.template.sp
+        set text [slurp [file join $::decks constraint.sp]]
+        if {![regsub -line {^\.option .*$} $text ".option $options" text]} { error "constraint.sp has no .option line" }
+        file mkdir [file dirname $template]
+        spit $template $text
+    }
+    write_deck $folder $name $template [concat $common $fields] [list $point]
     set rows [run_deck $folder $name]
     return [lindex [search_table $rows $where [dict get [corner_info $corner] vdd] 1 [expr {$deck eq "width"}]] 0]
 }

@@ -63,8 +63,9 @@ proc max_load {loads transitions limit} {
 # HOLD GUARD BAND
 # Four standard deviations of the hold under mismatch, in ps, one band for
 # each clock-slew row of each hold table, from the samples of that row at
-# the sampled corner. A band never scales with the nominal hold, which a
-# later design may bring near zero while its spread stays.
+# the sampled corner. A sample mean above the nominal hold adds its shift.
+# A band never scales with the nominal hold, which a later design may bring
+# near zero while its spread stays.
 proc guard_bands {cell} {
     set corner $::sigma_corner
     set samples {}
@@ -78,14 +79,20 @@ proc guard_bands {cell} {
         set rows [grid_rows [dict get $holds $data_edge] 3]
         foreach row {0 1 2} {
             set values [lmap sample $samples { sample_value $sample [expr {$first + $row}] "$cell sigma" }]
+            set nominal [lindex $rows $row $row]
+            set band [guard_band $values $nominal]
             lassign [statistics $values] mean sigma
-            set band [expr {$::guard_sigmas * $sigma}]
             dict lappend bands $data_edge $band
             append report [format "%s %s %s %d %.2f %.2f %.2f %.2f\n" $cell $corner $data_edge $row \
-                [lindex $rows $row $row] $mean $sigma $band]
+                $nominal $mean $sigma $band]
         }
     }
     return [list $bands $report]
+}
+
+proc guard_band {values nominal} {
+    lassign [statistics $values] mean sigma
+    return [expr {max(0.0, $mean - $nominal) + $::guard_sigmas * $sigma}]
 }
 
 proc sample_value {sample index where} {

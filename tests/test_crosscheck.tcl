@@ -125,6 +125,13 @@ test cross-search-clamped {the width point at 0.5 ns is clamped to its floor in 
     list [seeded width 1] [whole_bracket $corner $cell width 1 $netlist $runs/whole_width_1b]
 } -result {834.3 834.3}
 
+# setup point 10: D falling, clock slew 0.01 ns, data slew 0.5 ns
+test cross-accuracy-1 {the searched setup agrees within 1 ps with a search at a tenfold tighter reltol} -body {
+    set tight [whole_bracket $corner $cell setup 10 $netlist $runs/tight_setup_10 "klu method=gear trtol=0.15 reltol=1e-4"]
+    set seed [seeded setup 10]
+    expr {abs($tight - $seed) <= 1.0 ? "agree" : "searched $seed ps against $tight ps"}
+} -result agree
+
 test cross-search-point {a point past the end of a deck fails} -body {
     deck_point $corner $cell setup $netlist 18
 } -returnCodes error -result {setup has no point 18}

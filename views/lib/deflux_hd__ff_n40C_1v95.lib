@@ -237,17 +237,17 @@ library ("deflux_hd__ff_n40C_1v95") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.407742, 0.207742, -0.070258", \
-                        "0.599042, 0.401042, 0.118042", \
-                        "0.947194, 0.751194, 0.469194");
+                    values("0.415242, 0.215242, -0.062758", \
+                        "0.606792, 0.408792, 0.125792", \
+                        "0.959694, 0.763694, 0.481694");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.375769, 0.328769, 0.448779", \
-                        "0.565142, 0.515142, 0.619994", \
-                        "0.973146, 0.917146, 0.982424");
+                    values("0.377519, 0.330519, 0.450529", \
+                        "0.572392, 0.522392, 0.627244", \
+                        "0.985030, 0.929030, 0.994308");
                 }
                 timing_type : "hold_falling";
             }

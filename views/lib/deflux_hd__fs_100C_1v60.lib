@@ -237,17 +237,17 @@ library ("deflux_hd__fs_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.632742, 0.437742, 0.200742", \
-                        "0.810042, 0.617042, 0.377042", \
-                        "1.100194, 0.907194, 0.668194");
+                    values("0.640242, 0.445242, 0.208242", \
+                        "0.817792, 0.624792, 0.384792", \
+                        "1.112694, 0.919694, 0.680694");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.540769, 0.369769, 0.311368", \
-                        "0.721142, 0.556142, 0.489376", \
-                        "1.072146, 0.903146, 0.823013");
+                    values("0.542519, 0.371519, 0.313118", \
+                        "0.728392, 0.563392, 0.496626", \
+                        "1.084030, 0.915030, 0.834897");
                 }
                 timing_type : "hold_falling";
             }

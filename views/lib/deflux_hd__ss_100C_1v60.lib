@@ -237,17 +237,17 @@ library ("deflux_hd__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.759742, 0.524742, 0.032742", \
-                        "0.992042, 0.756042, 0.264042", \
-                        "1.459194, 1.222194, 0.730194");
+                    values("0.767242, 0.532242, 0.040242", \
+                        "0.999792, 0.763792, 0.271792", \
+                        "1.471694, 1.234694, 0.742694");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.627769, 0.464769, 0.413882", \
-                        "0.859142, 0.699142, 0.641828", \
-                        "1.389146, 1.226146, 1.157422");
+                    values("0.629519, 0.466519, 0.415632", \
+                        "0.866392, 0.706392, 0.649078", \
+                        "1.401030, 1.238030, 1.169306");
                 }
                 timing_type : "hold_falling";
             }

@@ -237,17 +237,17 @@ library ("deflux_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.527742, 0.304742, -0.049258", \
-                        "0.743042, 0.520042, 0.161042", \
-                        "1.145194, 0.922194, 0.563194");
+                    values("0.535242, 0.312242, -0.041758", \
+                        "0.750792, 0.527792, 0.168792", \
+                        "1.157694, 0.934694, 0.575694");
                 }
                 related_pin : "CLK_N";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.010000, 0.500000, 1.500000");
                     index_2("0.010000, 0.500000, 1.500000");
-                    values("0.473769, 0.372769, 0.421352", \
-                        "0.688142, 0.587142, 0.628806", \
-                        "1.151146, 1.045146, 1.055621");
+                    values("0.475519, 0.374519, 0.423102", \
+                        "0.695392, 0.594392, 0.636056", \
+                        "1.163030, 1.057030, 1.067505");
                 }
                 timing_type : "hold_falling";
             }

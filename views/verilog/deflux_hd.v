@@ -20,8 +20,8 @@ module deflux_hd__cgdfxtn_1 (
 
     specify
         (negedge CLK_N => (Q +: D)) = (0.426, 0.537);
-        $setuphold(negedge CLK_N, posedge D, 0.940, 0.587);
-        $setuphold(negedge CLK_N, negedge D, 1.076, 0.520);
+        $setuphold(negedge CLK_N, posedge D, 0.940, 0.594);
+        $setuphold(negedge CLK_N, negedge D, 1.076, 0.528);
         $width(posedge CLK_N, 0.834);
         $width(negedge CLK_N, 0.834);
     endspecify
