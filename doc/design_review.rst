@@ -78,8 +78,8 @@ A second reading of the plan raised three more cases. Each was run as the shorte
    * - C1
      - The hold guard band is measured at tt at the largest table point and scaled elsewhere, so at fast slews a 150 ps hold gets only 15 ps, while a 10 ps pulse-width deviation needs 30 ps. The hold corner ff_n40C_1v95 gets no mismatch samples.
      - high
-     - The characteriser measures the deviation from 30 samples at the fastest and the slowest constraint point, for both data edges, at tt_025C_1v80 and ff_n40C_1v95, and sets the band from the largest relative deviation (10.0%, D falling at the slowest point at ff_n40C_1v95), so every hold carries 39.8%. The mismatch hold row at those points is still to come with the hold bench.
-     - ``make liberty`` (build/char/guard_deflux_hd__cgdfxtn_1.txt, doc/characterisation.rst); tests char-guard-1 to char-guard-7; the hold row is open in signoff/pending
+     - The characteriser first measured the deviation from 30 samples at the fastest and the slowest constraint point at tt_025C_1v80 and ff_n40C_1v95, and set the band from the largest relative deviation, so every hold carried 39.8%. H1 below replaced that band with one band in picoseconds for each clock-slew row.
+     - ``make liberty`` (build/char/guard_deflux_hd__cgdfxtn_1.txt, doc/characterisation.rst); tests char-guard-1 to char-guard-8; the hold row is open in signoff/pending
    * - C2
      - On a slow rising CLK_N edge with D different from Q, CMP falls slowly while Z rises, so the pulse stack and the write device may all conduct and flip the latch half a cycle early. The worst case is fast nfets with slow pfets, a corner the plan does not run.
      - high
@@ -206,3 +206,71 @@ The change to the pin rule above (the centre positions) and the first routed blo
      - tests block-32 and block-33
 
 The reviewer found the utilisation figure sound: about 10 points of it are the flow's port buffers, and the core more than 10 um inside its edge is at 88%. The reviewer did not run pin access on cells beside their real neighbours in the block, nor a whole flow with the shapes of P1 to P3.
+
+Review of the hold and budget plan
+----------------------------------
+
+After the landings up to the routed block, the plan gained a hold aim under the cell's own clock to Q, a guard band in picoseconds, seeded searches, a toggle bench and budgets for each CI item. One fresh reviewer ran short ngspice decks on the extracted cell (hold searches, push-out sweeps at signoff's check points, 12-seed holds under mismatch, seeded width searches). The characteriser repair that followed is described in doc/characterisation.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - One band from the slowest point, added at every point, fails signoff's arcs check, because the cell is no longer disturbed 30% short of the stated hold once the nominal hold is shortened, and a band in proportion to the nominal hold vanishes as the hold nears zero while its spread stays. The spread is 10 to 19 ps at the fastest clock slew and 55 to 69 ps at the slowest.
+     - high
+     - Fixed. Each clock-slew row of each hold table gets its own band of four standard deviations in picoseconds, plus the samples' mean shift above the nominal hold, from mismatch samples of that row at ss_100C_1v60, where the spread is largest, in every build. The bands are 112 to 272 ps for D rising and 121 to 215 ps for D falling. signoff's check point passes at every corner, but the band is more than 43% of the nominal hold at other points, at ff and wherever the hold is near zero (doc/characterisation.rst).
+     - tests char-guard-1, char-guard-5 and char-guard-6 (unequal row spreads in both orders, on each table); signoff arcs at every corner; the self-loop goal and the toggle row of the hold repair (open in signoff/pending)
+   * - H2
+     - The budget did not add up. Characterisation alone was 74 of 110 CPU-minutes for eight cells, the rest had no row, and the benches were priced as single transients. The CI run of 71cba66 took 535 to 640 CPU-seconds a corner for deflux_hd__cgdfxtn_1 and 2059 for its 60 hold samples.
+     - high
+     - Searches start from settled states and seeds, probes set their waveforms with ``alter``, and paired tables share one process. In the clean-clone ``.ci/run`` of 185856b on this machine a corner of deflux_hd__cgdfxtn_1 took 51.1 to 56.6 CPU-seconds, its 8 hold samples 41.8 and a corner of dfxtp_1 21.7 to 24.0, and the whole run 996 CPU-seconds. The previous characteriser took 199 (deflux_hd__cgdfxtn_1) and 141 (dfxtp_1) at tt on this machine the same day. The study left ``make test``, and every step of the test prints its time. The CI service's own figures for this change are not known yet.
+     - the cost table and the step times that ``make test`` prints; the budget rows of signoff/pending with their measured figures
+   * - H3
+     - A seeded width search went below the shortest drawable pulse, because ngspice runs PWL times backwards without an error, and a reference clock to Q taken at a bracket end was 2.5 to 3.8% off the ample value.
+     - medium
+     - Fixed. A width search tries the shortest drawable pulse first and never probes below it, and the reference clock to Q is taken once for each row at 7000 ps. The delay and pins decks also move their first edge so that the slowest ramp of the ss grid starts after time zero.
+     - tests char-width-floor-1 and char-width-floor-2 (a seed below the floor, a floor that passes); cross-search-width-1 and cross-search-clamped (a clamped point against a whole bracket); cross-search-setup-6 (a point whose neighbour lies 300 ps away)
+   * - H4
+     - The first hold option, data inverters at L = 0.5 um, adds about 1.5 sites to a cell that is already 29 sites against a 24-site aim.
+     - medium
+     - Area becomes a column of the hold study that can reject an option, and the 24-site aim stays an open goal.
+     - the hold repair's study table (open); the area goal in signoff/pending
+
+Review of the characterisation repair
+-------------------------------------
+
+The repaired characteriser had one fresh review. The reviewer searched every setup, hold and width point of both cells at all four corners again by whole-bracket bisection, swept tau around each result, swept every tt point again with tighter simulator tolerances, compared one settled state with a continuous run, checked that a reset keeps a mismatch sample, and ran 16 more mismatch samples at ss and 8 each at fs and ff. The seeded results agreed with the whole brackets within 1 ps but at three points, and the delay tables at tt within 1.13% of the previous characteriser's. Three faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The probes run at the default reltol of 1e-3, so Q's level at the late time is several picoseconds off. At tt, 37 of 72 setup and hold points moved by more than 2 ps with tighter tolerances, the worst by 7 to 8 ps in the unsafe direction (setup of D falling at a 0.01 ns clock and 0.5 ns D, 1078.1 against 1086 ps; dfxtp_1's hold of D falling at the slowest slews, -374 against -367 ps). The previous characteriser had the same error.
+     - medium
+     - Not fixed. reltol=1e-4 brings these points within 1 ps and doubles the cost of a probe, which the budget of this repair does not allow. signoff's arcs check passes at every corner, with its own simulation.
+     - test cross-accuracy-1, a listed miss (1078.1 against 1085.75 ps); open in signoff/pending
+   * - S2
+     - With those tolerances pass and fail alternate over a picosecond or two near some boundaries, so a search can stop on a pass with failures just above it. At ss the hold of D falling at the fastest slews was searched at 646 ps, with failures from 646.25 to 646.75 ps and 649 ps with tighter tolerances. A whole-bracket bisection landed on such a pass at one tt point (-166.38 against -163 ps).
+     - medium
+     - Not fixed, for the reason of S1, which it follows from. The whole-bracket tests use points where no such pass was found.
+     - open in signoff/pending with S1
+   * - S3
+     - Eight samples do not pin down four deviations. With 16 more samples at ss the fall rows at the fastest and middle clock slew had deviations of 36.5 and 38.5 ps against 28.4 and 30.8 ps from the 8, and other sets of 8 seeds gave 41 to 45 ps. The samples' mean also lay 7 to 12 ps above the nominal hold, which the band left out.
+     - medium
+     - The band now adds the mean shift above the nominal hold (tests char-guard-9 and char-guard-10). The sample count stays at 8 for the budget, and the shortfall is stated in doc/characterisation.rst and kept open.
+     - open in signoff/pending
+
+The reviewer did not run tighter tolerances at ss, ff and fs, continuous runs at other points, whole brackets on dfxtp_1's setup and width, or the pins and leakage decks.
+

@@ -34,9 +34,9 @@ Every signal pin of our cells reaches at least two horizontal met1 tracks with a
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem schematics, runs the Magic layout scripts (GDS and LEF), extracts every cell with `signoff extract`, characterises it at the four corners (build/lib), writes the Verilog, characterises sky130_fd_sc_hd__dfxtp_1 for the reference check (build/kit) and routes the block (build/block). Use `make -j` |
-| `make test` | builds everything (the block after the characterisation), runs the unit tests (`tests/run.tcl`), the study, `signoff run signoff/deflux_hd.toml` and `signoff run signoff/kit_reference.toml` |
+| `make test` | builds everything (the block after the characterisation), prints the CPU time of each characterised cell and corner (`char/cost.tcl`) and of each step, and runs the unit tests (`tests/run.tcl`), `signoff run signoff/deflux_hd.toml` and `signoff run signoff/kit_reference.toml` |
 | `make block` | places and routes the register bank of block/ with OpenROAD-flow-scripts into build/block (part of `make`) |
-| `make study` | the sizing study of deflux_hd__cgdfxtn_1 and its comparison with sky130_fd_sc_hd__dfxtp_1 (doc/cgdfxtn_1.rst) |
+| `make study` | the sizing study of deflux_hd__cgdfxtn_1 and its comparison with sky130_fd_sc_hd__dfxtp_1 (doc/cgdfxtn_1.rst), run on demand and never by `make test`; signoff's compare bench runs the comparison once in every sign-off |
 | `make views` | copies the built LEF, Liberty and Verilog into views/ after a change |
 
 The build needs xschem, Magic, Netgen, ngspice, KLayout, OpenROAD and Yosys, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) and the sky130A PDK under PDK_ROOT (default /opt/pdk). It also needs `signoff`, the sign-off command installed on the project's machines. It judges DRC, abutment, LVS, extraction, LEF, originality, the logic and Liberty checks and the specification's rows, and the library is signed off only when the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run` installs the system packages, runs `make test` with an empty HOME and prints the open items and the run's time.
@@ -49,7 +49,8 @@ The build needs xschem, Magic, Netgen, ngspice, KLayout, OpenROAD and Yosys, Ope
 | layout/ | shared Magic procedures for the hd template, and the pin-access check |
 | block/ | RTL, constraints, flow configuration and bench of the routed block (doc/block.rst) |
 | views/ | committed LEF, Liberty and Verilog, equal to rebuilt ones |
-| char/ | the characteriser, its deck templates and the Verilog writer (doc/characterisation.rst) |
+| char/ | the characteriser, its deck templates, the Verilog writer and the cost table (doc/characterisation.rst) |
+| common/ | helpers that several folders source: the ngspice runner and output parser, the fet-model subset and netlist readers, the Liberty reader |
 | signoff/ | the sign-off configurations (the library, and dfxtp_1 against the kit), the locked limits and the pending list |
 | study/ | simulation studies that size the circuits |
 | doc/ | design notes and the design review |
