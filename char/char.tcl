@@ -92,10 +92,6 @@ proc ns {value} {
     return [format %.6gn $value]
 }
 
-proc edge_time {corner index} {
-    return [expr {$::first + $index * [dict get [corner_info $corner] period]}]
-}
-
 # Each change is {at level}: at is the 50% time in ns, a number or an
 # expression of tau in ps; level is 0 or 1, or an expression of parameters.
 proc pwl {start changes ramp vdd} {
@@ -118,14 +114,6 @@ proc level_text {level vdd} {
 proc clock_levels {cell vdd} {
     if {[dict get [cell_info $cell] edge] eq "rise"} { return [list 0 $vdd] }
     return [list $vdd 0]
-}
-
-# A regular clock whose active edges cross 50% at first + k * period.
-proc clock_pulse {corner cell} {
-    set info [corner_info $corner]
-    lassign [clock_levels $cell [dict get $info vdd]] inactive active
-    set half [dict get $info half]
-    return "PULSE($inactive $active {$::first*1e-9-ramp/2} {ramp} {ramp} {$half*1e-9-ramp} [ns [dict get $info period]])"
 }
 
 # Clock changes name 1 for the active level and 0 for the inactive one.
