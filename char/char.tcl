@@ -111,9 +111,9 @@ proc level_text {level vdd} {
     return "{($level)*$vdd}"
 }
 
-proc clock_levels {cell vdd} {
-    if {[dict get [cell_info $cell] edge] eq "rise"} { return [list 0 $vdd] }
-    return [list $vdd 0]
+# Share of VDD at the clock's inactive and active level.
+proc clock_map {cell} {
+    return [expr {[dict get [cell_info $cell] edge] eq "rise" ? {0 1} : {1 0}}]
 }
 
 # Clock changes name 1 for the active level and 0 for the inactive one.
@@ -233,10 +233,6 @@ proc wave_lines {source start changes vdd {levels {0 1}}} {
 
 proc wave_names {text} {
     return [lsort -unique [regexp -all -inline {\m(?:vclk|vd)_\d+\M} $text]]
-}
-
-proc clock_map {cell} {
-    return [expr {[dict get [cell_info $cell] edge] eq "rise" ? {0 1} : {1 0}}]
 }
 
 # LEAD-IN STATES
@@ -606,8 +602,7 @@ set leakage_hold 100.0          ;# us
 
 proc leakage_deck {corner cell} {
     set vdd [dict get [corner_info $corner] vdd]
-    lassign [clock_levels $cell $vdd] inactive active
-    set levels [expr {$active > $inactive ? {0 1} : {1 0}}]
+    set levels [clock_map $cell]
     set active_level [expr {[dict get [cell_info $cell] edge] eq "rise"}]
     set at $::first
     set clock {}
@@ -715,7 +710,6 @@ proc delay_tables {rows where vdd count} {
     return $tables
 }
 
-# Widths of D captured high, then low, at each clock slew.
 # Widths of D captured high, then low, at each clock slew, for the active
 # pulse and then the inactive one.
 proc wider_widths {widths} {

@@ -80,8 +80,7 @@ proc guard_bands {cell} {
         foreach row {0 1 2} {
             set values [lmap sample $samples { sample_value $sample [expr {$first + $row}] "$cell sigma" }]
             set nominal [lindex $rows $row $row]
-            set band [guard_band $values $nominal]
-            lassign [statistics $values] mean sigma
+            lassign [guard_band $values $nominal] band mean sigma
             dict lappend bands $data_edge $band
             append report [format "%s %s %s %d %.2f %.2f %.2f %.2f\n" $cell $corner $data_edge $row \
                 $nominal $mean $sigma $band]
@@ -90,9 +89,10 @@ proc guard_bands {cell} {
     return [list $bands $report]
 }
 
+# The band, then the mean and deviation it came from.
 proc guard_band {values nominal} {
     lassign [statistics $values] mean sigma
-    return [expr {max(0.0, $mean - $nominal) + $::guard_sigmas * $sigma}]
+    return [list [expr {max(0.0, $mean - $nominal) + $::guard_sigmas * $sigma}] $mean $sigma]
 }
 
 proc sample_value {sample index where} {

@@ -233,7 +233,7 @@ dfxtp_1 against the kit
 
 signoff/kit_reference.toml runs the same characteriser on sky130_fd_sc_hd__dfxtp_1, extracted from the kit's layout with capacitance only, at the four corners. signoff's reference check compares its delay and transition tables with the kit's own.
 
-- At tt_025C_1v80 the median error is within signoff's 10% (5.3% with the previous characteriser). Constraints are not judged, because the definitions differ.
+- At tt_025C_1v80 the median error is 5.4% against signoff's 10%, in the clean-clone run of 8eed52f (5.3% with the previous characteriser). Constraints are not judged, because the definitions differ.
 - At ss_100C_1v60 and ff_n40C_1v95 the median errors were 12.1% and 17.3%. The kit's tables of these corners follow the models of libs.tech/ngspice, not libs.tech/combined. At the fourth grid point dfxtp_1's clock to Q rising is 682.8 ps at ss with the combined models, 788.1 ps with the ngspice models and 806.4 ps in the kit's table, and at ff it is 290.3 ps, 233.9 ps and 245.8 ps. Both corners therefore carry ``unlike_kit``, and signoff compares tt only.
 - In their place, tests char-kit-1 and char-kit-2 run the characteriser's delay deck with the ngspice models and hold the median error of its 196 entries to 10% of the kit's tables.
 - logic, liberty and arcs pass at all four corners.

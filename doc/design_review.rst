@@ -79,7 +79,7 @@ A second reading of the plan raised three more cases. Each was run as the shorte
      - The hold guard band is measured at tt at the largest table point and scaled elsewhere, so at fast slews a 150 ps hold gets only 15 ps, while a 10 ps pulse-width deviation needs 30 ps. The hold corner ff_n40C_1v95 gets no mismatch samples.
      - high
      - The characteriser first measured the deviation from 30 samples at the fastest and the slowest constraint point at tt_025C_1v80 and ff_n40C_1v95, and set the band from the largest relative deviation, so every hold carried 39.8%. H1 below replaced that band with one band in picoseconds for each clock-slew row.
-     - ``make liberty`` (build/char/guard_deflux_hd__cgdfxtn_1.txt, doc/characterisation.rst); tests char-guard-1 to char-guard-8; the hold row is open in signoff/pending
+     - ``make liberty`` (build/char/guard_deflux_hd__cgdfxtn_1.txt, doc/characterisation.rst); tests char-guard-1 to char-guard-10; row cgdfxtn_1_hold_slack_mismatch is open in signoff/pending
    * - C2
      - On a slow rising CLK_N edge with D different from Q, CMP falls slowly while Z rises, so the pulse stack and the write device may all conduct and flip the latch half a cycle early. The worst case is fast nfets with slow pfets, a corner the plan does not run.
      - high

@@ -177,11 +177,11 @@ test char-guard-6 {each row keeps its own spread, spreads falling down the rows,
 } -result [list rise {0.000 0.000 0.000} fall [list [band_of 20.0] [band_of 10.0] [band_of 5.0]]]
 
 test char-guard-9 {a sample mean above the nominal hold adds its shift to the band} -body {
-    format %.3f [guard_band {110.0 114.0} 100.0]
+    format %.3f [lindex [guard_band {110.0 114.0} 100.0] 0]
 } -result [format %.3f [expr {12.0 + 4.0 * sqrt(8.0)}]]
 
 test char-guard-10 {a sample mean below the nominal hold leaves the band at four deviations} -body {
-    format %.3f [guard_band {86.0 90.0} 100.0]
+    format %.3f [lindex [guard_band {86.0 90.0} 100.0] 0]
 } -result [format %.3f [expr {4.0 * sqrt(8.0)}]]
 
 test char-guard-7 {a missing sample stops the guard band} -setup {
