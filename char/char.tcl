@@ -835,21 +835,25 @@ proc load_figures {corner cell deck} {
     return $figures
 }
 
-proc characterise {corner cell deck netlist} {
+# The model subset of the corner written to models, held to the devices of
+# the netlist, and the fields that every deck takes.
+proc deck_inputs {corner cell netlist models {mismatch 0}} {
     if {![file readable $netlist]} { error "netlist $netlist is missing" }
+    file mkdir [file dirname $models]
+    set files [models_file $models [dict get [corner_info $corner] process] $mismatch]
+    check_models [used_models [slurp $netlist]] [defined_models [join [lmap file $files {slurp $file}] \n]] $cell
+    return [common_fields $corner $cell [file normalize $netlist] $models]
+}
+
+proc characterise {corner cell deck netlist} {
     set folder [result_folder $corner $cell $deck]
-    set process [dict get [corner_info $corner] process]
     set seed ""
     set mismatch 0
     if {[regexp {^sigma_(\d+)$} $deck -> seed]} { set mismatch 1 }
-    file mkdir [file dirname $folder]
-    set models [file dirname $folder]/models_$deck.spice
-    set files [models_file $models $process $mismatch]
-    set defined [defined_models [join [lmap file $files {slurp $file}] \n]]
-    check_models [used_models [slurp $netlist]] $defined $cell
+    set common [deck_inputs $corner $cell $netlist [file dirname $folder]/models_$deck.spice $mismatch]
     lassign [deck_plan $corner $cell $deck $netlist] template plan
     lassign $plan fields points
-    set fields [concat [common_fields $corner $cell [file normalize $netlist] $models] $fields]
+    set fields [concat $common $fields]
     write_deck $folder $deck [file join $::decks $template] $fields $points $seed
     set rows [run_deck $folder $deck]
     set figures [read_deck $corner $cell $deck $rows]

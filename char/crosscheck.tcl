@@ -187,22 +187,13 @@ proc deck_point {corner cell deck netlist index} {
     return [list $fields $point]
 }
 
-proc deck_inputs {corner cell netlist folder} {
-    if {![file readable $netlist]} { error "netlist $netlist is missing" }
-    set models $folder.models.spice
-    file mkdir [file dirname $folder]
-    set files [models_file $models [dict get [corner_info $corner] process]]
-    check_models [used_models [slurp $netlist]] [defined_models [join [lmap file $files {slurp $file}] \n]] $cell
-    return [common_fields $corner $cell [file normalize $netlist] $models]
-}
-
 # SEARCH BY A WHOLE BRACKET
 # The point searched again from its floor by plain bisection, with no seed
 # and no interpolation, as the seeded search's second method. Other
 # simulator options may replace the deck's own.
 proc whole_bracket {corner cell deck index netlist folder {options ""}} {
     set where "$cell $corner $deck point $index, whole bracket"
-    set common [deck_inputs $corner $cell $netlist $folder]
+    set common [deck_inputs $corner $cell $netlist $folder.models.spice]
     lassign [deck_point $corner $cell $deck $netlist $index] fields point
     dict set point @SEED@ 0
     dict set point @START_MODE@ 0
@@ -282,7 +273,7 @@ proc hold_sweep {corner cell netlist figures folder} {
     if {[catch {dict get $holds rise} rise] || [llength $rise] != 9} { error "$where: no nine rise holds in $figures" }
     set hold [lindex $rise 4]
     if {![string is double -strict $hold]} { error "$where: hold '$hold' is no number" }
-    set common [deck_inputs $corner $cell $netlist $folder]
+    set common [deck_inputs $corner $cell $netlist $folder.models.spice]
     lassign [deck_point $corner $cell hold $netlist 4] fields point
     set taus [sweep_taus $hold]
     dict set point @TAUS@ [join $taus]
