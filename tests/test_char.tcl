@@ -198,6 +198,23 @@ test char-guard-8 {a sample short of a row fails} -body {
     sample_value {1.0 2.0 3.0 4.0 5.0} 0 "cell sigma"
 } -returnCodes error -result {cell sigma: 5 holds in a sample, not 6}
 
+# STATE NODES
+test char-nodes-1 {the nets of a cell but its ports, with the wiring pieces, named in the instance} -body {
+    state_nodes [slurp tests/cases/state_nodes.spice] twin
+} -result {xdut.mid xdut.y__p1}
+
+test char-nodes-2 {a cell with a port Q keeps Q at the top level} -body {
+    state_nodes [slurp tests/cases/state_nodes.spice] flop
+} -result {xdut.inner q}
+
+test char-nodes-3 {an element the reader does not know fails} -body {
+    state_nodes [slurp tests/cases/state_nodes_inductor.spice] twin
+} -returnCodes error -result {unexpected element in twin: L0 Y out 1n}
+
+test char-nodes-4 {a netlist without the cell fails} -body {
+    state_nodes [slurp tests/cases/state_nodes.spice] absent_cell
+} -returnCodes error -result {no .subckt absent_cell in the netlist}
+
 # SEARCHES
 # The search of the real template runs in ngspice with probes that set Q's
 # level from a known answer: pass above it, fail at it and below. slope is
