@@ -61,9 +61,9 @@ proc max_load {loads transitions limit} {
 }
 
 # HOLD GUARD BAND
-# Four standard deviations of the hold under mismatch, in ps, one band for
-# each clock-slew row of each hold table, from the samples of that row at
-# the sampled corner. A sample mean above the nominal hold adds its shift.
+# Four standard deviations of the sampled holds under mismatch, in ps, one
+# band for each clock-slew row of each hold table, from the samples of that
+# row at the sampled corner. A sample mean above the nominal hold adds its shift.
 # A band never scales with the nominal hold, which a later design may bring
 # near zero while its spread stays.
 proc guard_bands {cell} {

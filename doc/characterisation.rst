@@ -90,7 +90,7 @@ Definitions
 -----------
 
 - Delays are taken at 50% and transitions from 20% to 80%, with a straight input ramp of slew/0.6 from rail to rail. The library header states these thresholds.
-- A setup, hold or pulse-width probe passes when Q is past 50% of its new level at 1.1 times the reference clock to Q and ends within 10% of the supply of the new value. The reference clock to Q is taken once for each clock-slew row at an ample value of 7000 ps, never at an end of a bracket.
+- A setup, hold or pulse-width probe passes when Q is past 50% of its new level at 1.1 times the reference clock to Q and ends within 10% of the supply of the new value. The reference clock to Q is taken once for each clock-slew row at an ample value of 7000 ps, never at an end of a bracket. Setup, hold and pulse-width probes drive 3.4345 fF on Q (the third load of the tt grid).
 - Each constraint is resolved to 1 ps between a probe that fails and a probe that passes. The simulation's own error is larger (Known limits). The search starts from a seed, steps away from it by doubling until it holds a pass and a failure, then narrows the bracket. The first point of a table is seeded at 0 ps with a 64 ps step. A point with one earlier neighbour starts from its result with a 32 ps step, and a point with three starts from the plane through them with a 2 ps step. The second table of a pair (setup of D falling after D rising, and the same for hold) takes its first column from the first table's steps between rows with an 8 ps step, because the clock slew moves both data edges alike.
 - Inside a bracket whose two ends both lie on the slope of Q's level at the late time, the level is interpolated to zero and the next probe lands 0.75 ps past the other side, which closes the bracket when the interpolation is good. Elsewhere the search bisects. A step from one end on the slope aims just past the zero that the last point's slope predicts, where that is nearer than the doubled step. Hold failures of deflux_hd__cgdfxtn_1 are a wrong stored value, not a late one, so its hold searches bisect.
 - A search fails with the cell, corner, deck and point named when its floor passes (setup floor -4000 ps, hold floor -2000 ps), when the ample value fails, when it would end on the ample value, or when it has not closed after 40 probes.
@@ -113,7 +113,7 @@ Every deck runs gear integration with ``trtol=0.15``. With ``trtol=1`` the setup
 Hold guard band
 ---------------
 
-The hold of deflux_hd__cgdfxtn_1 is its nominal hold at each table point plus a guard band of four standard deviations under mismatch, in picoseconds, and plus the shift of the samples' mean where it lies above the nominal hold. Each clock-slew row of each hold table gets its own band, measured in every build from 8 mismatch samples at ss_100C_1v60, the corner where the spread is largest. Each sample searches the diagonal point of every row (the clock slew equal to the data slew) for both data edges, seeded at the nominal hold with a 16 ps step. The band is never a fraction of the nominal hold, and the band of the slow row is never applied to a fast one (design review H1). build/char/guard_deflux_hd__cgdfxtn_1.txt lists the samples' mean, deviation and band.
+The hold of deflux_hd__cgdfxtn_1 is its nominal hold at each table point plus a guard band of four standard deviations of 8 mismatch samples, in picoseconds, and plus the shift of the samples' mean where it lies above the nominal hold. Each clock-slew row of each hold table gets its own band, measured in every build from 8 mismatch samples at ss_100C_1v60, the corner where the spread is largest. Each sample searches the diagonal point of every row (the clock slew equal to the data slew) for both data edges, seeded at the nominal hold with a 16 ps step. The band is never a fraction of the nominal hold, and the band of the slow row is never applied to a fast one (design review H1). build/char/guard_deflux_hd__cgdfxtn_1.txt lists the samples' mean, deviation and band.
 
 In the build of commit 185856b:
 
@@ -165,7 +165,7 @@ In the build of commit 185856b:
 
 The same band is added at every corner. At ff_n40C_1v95, where holds are shortest, signoff's arcs check at a 0.5 ns clock and 0.01 ns D still finds the cell disturbed at 70% of the stated hold (572.4 ps stated for D rising, disturbed at 400.7 ps, where the nominal hold is 448 ps). Away from that point the band is more than 43% of the nominal hold in places, where a check at 70% would find the cell undisturbed: at ff with the fastest clock and D rising at 0.5 ns the nominal hold is 219 ps and the stated one 330.5 ps, at fs with the slowest slews 563 against 835 ps, and every hold near zero or below it, such as D falling at the fastest clock and the slowest D, takes the band whole. The ss band is up to four times ff's own four deviations. A shorter hold makes this worse, and the hold repair has to weigh it (design review H1).
 
-Eight samples give the deviation to about 25% at one standard deviation, and that is the number that fits the budget. It is weaker than the 30 samples that signoff's own hold row draws at tt. A review ran 16 more samples at ss: on the fall rows of the fastest and middle clock slew the deviation of all 24 was 36.5 and 38.5 ps, against 28.4 and 30.8 ps from the 8, so those two bands cover 3.3 and 3.4 deviations of the larger set, and other sets of 8 seeds gave 41 to 45 ps. The bands are therefore statistically weak at ss, which signoff/pending keeps open. At tt they are ample: the previous characteriser sampled tt at the fastest and the slowest row with deviations of 10.5 to 55.2 ps, and the bands from ss are 4.9 to 10.6 of those.
+Eight samples give the deviation to about 25% at one standard deviation, and that is the number that fits the budget. It is weaker than the 30 samples that signoff's own hold row draws at tt. The 8 give a smaller deviation than larger sample sets at ss_100C_1v60 and fs_100C_1v60, so against those sets the stated hold lies fewer than four deviations above the samples' mean on both data edges, and fewer than three for D falling at 0.5 ns slews at ss_100C_1v60. signoff/pending keeps this open. At tt the bands are ample: the previous characteriser sampled tt at the fastest and the slowest row with deviations of 10.5 to 55.2 ps, and the bands from ss are 4.9 to 10.6 of those.
 
 Results for deflux_hd__cgdfxtn_1
 --------------------------------
@@ -314,5 +314,5 @@ Known limits
 
 - The clock pin's energy with D different from Q is that of a clean arming edge. When D returns to Q while CLK_N is high, CMP stays low and the next falling edge rewrites the stored value, at about the energy of a capture with no output swing. The Liberty has no state for this, so a block's power analysis does not see it.
 - Setup depends on the history of the cell. A cell whose stack nodes have settled for microseconds, as in the Liberty, has a setup about 10 ps longer for D rising at tt than one that was powered up from 0 V about 10 ns before the edge. The Liberty takes the long-held state.
-- The guard band is measured at one corner from 8 samples and added at all four.
+- The guard band is four deviations of 8 samples at one corner and is added at all four. Against larger sample sets at ss_100C_1v60 and fs_100C_1v60 the stated hold lies fewer than four deviations above the mean on both data edges, and fewer than three for D falling at 0.5 ns slews at ss_100C_1v60.
 - The probes run at ngspice's default reltol of 1e-3. Against runs with tighter tolerances a review found setup and hold off by up to 8 ps at tt, in both directions (setup of D falling at a 0.01 ns clock and 0.5 ns D is 1078.1 ps against 1085.75 ps at reltol=1e-4), and close to the boundary a few points pass and fail in turn over a picosecond or two. reltol=1e-4 brings them within 1 ps and doubles the cost of a probe. The same error was in the previous characteriser. Test cross-accuracy-1 shows it and is a listed miss.

@@ -271,6 +271,11 @@ The repaired characteriser had one fresh review. The reviewer searched every set
      - medium
      - The band now adds the mean shift above the nominal hold (tests char-guard-9 and char-guard-10). The sample count stays at 8 for the budget, and the shortfall is stated in doc/characterisation.rst and kept open.
      - open in signoff/pending
+   * - S4
+     - A later report: against larger sample sets at ss and fs the stated hold covers under four deviations, under three for D falling at 0.5 ns at ss; the probes' Q load was unstated.
+     - medium
+     - Stated in doc/characterisation.rst
+     - signoff/pending
 
 The reviewer did not run tighter tolerances at ss, ff and fs, continuous runs at other points, whole brackets on dfxtp_1's setup and width, or the pins and leakage decks.
 
