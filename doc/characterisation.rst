@@ -113,7 +113,7 @@ Every deck runs gear integration with ``trtol=0.15``. With ``trtol=1`` the setup
 Hold guard band
 ---------------
 
-The hold of deflux_hd__cgdfxtn_1 is its nominal hold at each table point plus a guard band of four standard deviations of 8 mismatch samples, in picoseconds, and plus the shift of the samples' mean where it lies above the nominal hold. Each clock-slew row of each hold table gets its own band, measured in every build from 8 mismatch samples at ss_100C_1v60, the corner where the spread is largest. Each sample searches the diagonal point of every row (the clock slew equal to the data slew) for both data edges, seeded at the nominal hold with a 16 ps step. The band is never a fraction of the nominal hold, and the band of the slow row is never applied to a fast one (design review H1). build/char/guard_deflux_hd__cgdfxtn_1.txt lists the samples' mean, deviation and band.
+The hold of deflux_hd__cgdfxtn_1 is its nominal hold at each table point plus a guard band of four standard deviations of its mismatch samples, in picoseconds, and plus the shift of the samples' mean where it lies above the nominal hold. Each clock-slew row of each hold table gets its own band, measured in every build from 8 mismatch samples at ss_100C_1v60, the corner where the spread is largest. Each sample searches the diagonal point of every row (the clock slew equal to the data slew) for both data edges, seeded at the nominal hold with a 16 ps step. The band is never a fraction of the nominal hold, and the band of the slow row is never applied to a fast one (design review H1). build/char/guard_deflux_hd__cgdfxtn_1.txt lists the samples' mean, deviation and band.
 
 In the build of commit 185856b:
 
@@ -274,7 +274,7 @@ CPU seconds from the decks' cpu.txt. The earlier figures are those of the CI run
 
 At tt the decks of deflux_hd__cgdfxtn_1 took 12 (delay), 11 (setup), 12 (hold), 7 (width), 8 (pins) and 1 (leakage) CPU-seconds in that run. A probe of a search costs about 0.09 s. Of the 192 search points of the four corners, 28 were clamped widths that took one probe, 71 took 3 to 5 (mostly those that the plane of three neighbours seeds) and the rest 6 to 16.
 
-The CPU time of the CI service is not that of this machine. The decks of 71cba66 took 2.4 to 3.5 times as long there as they took here, and at that ratio a corner of deflux_hd__cgdfxtn_1 would take 120 to 200 CPU-seconds on the service. The budget rows stay open in signoff/pending until a run on the service shows its own figures.
+The CPU time of the CI service is not that of this machine. The decks of 71cba66 took 2.4 to 3.5 times as long there as they took here, and at that ratio a corner of deflux_hd__cgdfxtn_1 would take 120 to 200 CPU-seconds on the service. At that ratio the whole run of 185856b would take 58 CPU-minutes against 110, so only the characterisation's budget row stays open in signoff/pending, until a run on the service shows its own figures.
 
 CI budget
 ~~~~~~~~~

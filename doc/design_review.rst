@@ -119,7 +119,7 @@ A reviewer who had no part in the design was given the specification, the plan, 
      - A 100 us stopped-clock run at a 1 ns maximum time step reported a failed capture at ff_100C_1v95 that a 0.1 ns step did not, with WS and P above VDD in the coarse run.
      - low
      - For the static bench: run the long hold at a coarse step, then the clock edge and the capture from the saved state at a 5 ps step, and check that two step sizes agree.
-     - open in signoff/pending (the static bench)
+     - open in signoff/pending (row cgdfxtn_1_static)
 
 The same review ran, without a failure, the rising clock edge with D different from Q (both polarities, slews up to 3 ns, seven corners), D toggling with the clock held at either level (eight corners), the clock stopped high or low for 100 us at 100 C, D glitches of 150 and 400 ps around the falling edge, hold, power-up with the clock at either level, and the latch write at fs and ss under mismatch (20 seeds at each of four corners). It also measured the setup time of the first layout at 1.2 ns at tt_025C_1v80 and 1.4 ns at fs_n40C_1v60, and found no capture within 1.5 ns at ss_100C_1v60. These runs were made before the hold nfet of D1 was added and have not been repeated on the present layout. It did not run coupling from Q into the latch, sf under mismatch on the extracted netlist, or mismatch on D1 and D2.
 
@@ -230,7 +230,7 @@ After the landings up to the routed block, the plan gained a hold aim under the 
      - The budget did not add up. Characterisation alone was 74 of 110 CPU-minutes for eight cells, the rest had no row, and the benches were priced as single transients. The CI run of 71cba66 took 535 to 640 CPU-seconds a corner for deflux_hd__cgdfxtn_1 and 2059 for its 60 hold samples.
      - high
      - Searches start from settled states and seeds, probes set their waveforms with ``alter``, and paired tables share one process. In the clean-clone ``.ci/run`` of 185856b on this machine a corner of deflux_hd__cgdfxtn_1 took 51.1 to 56.6 CPU-seconds, its 8 hold samples 41.8 and a corner of dfxtp_1 21.7 to 24.0, and the whole run 996 CPU-seconds. The previous characteriser took 199 (deflux_hd__cgdfxtn_1) and 141 (dfxtp_1) at tt on this machine the same day. The study left ``make test``, and every step of the test prints its time. The CI service's own figures for this change are not known yet.
-     - the cost table and the step times that ``make test`` prints; the budget rows of signoff/pending with their measured figures
+     - the cost table and the step times that ``make test`` prints; the characterisation's budget row of signoff/pending with its measured figures
    * - H3
      - A seeded width search went below the shortest drawable pulse, because ngspice runs PWL times backwards without an error, and a reference clock to Q taken at a bracket end was 2.5 to 3.8% off the ample value.
      - medium
